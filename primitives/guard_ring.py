@@ -1,0 +1,124 @@
+"""Guard ring: a PTAP ring to vss or an NTAP ring to vdd around a box, with an optional deep n-well."""
+
+from dataclasses import dataclass
+
+from .magic import Box, Layout, snap
+from .mos import via1
+from .rules import rule
+from .spice import Subcircuit
+
+CONTACT = rule("licon.1")
+TAP_OVERLAP = rule("licon.7")
+TAP = snap(CONTACT + 2 * TAP_OVERLAP)           # ring diffusion width
+METAL = snap(rule("mcon.1") + 2 * rule("met1.5"))
+
+
+@dataclass
+class Ring:
+    kind: str          # "ptap" or "ntap"
+    inner: Box         # box the ring encloses, its diffusion starts here
+    outer: Box         # outside of everything the ring draws
+    metal: Box         # bottom side of the ring's metal1, where its port sits
+
+
+def _frame(layout, layer, box, width):
+    """Four sides of a rectangular frame of the given width, outside box."""
+    o = box.grow(width)
+    layout.rect(layer, o.x0, o.y0, o.x1, box.y0)
+    layout.rect(layer, o.x0, box.y1, o.x1, o.y1)
+    layout.rect(layer, o.x0, box.y0, box.x0, box.y1)
+    layout.rect(layer, box.x1, box.y0, o.x1, box.y1)
+    return o
+
+
+def tap_ring(layout, kind, inner):
+    """Tap diffusion, contacts, li, mcon and metal1 in a ring whose inside edge is inner."""
+    diff, contact = ("mvpsd", "mvpsc") if kind == "ptap" else ("mvnsd", "mvnsc")
+    outer = _frame(layout, diff, inner, TAP)
+    centre = inner.grow(TAP_OVERLAP)
+    _frame(layout, "locali", centre.grow(-rule("li.5")), snap(CONTACT + 2 * rule("li.5")))
+    _frame(layout, contact, centre, CONTACT)
+    _frame(layout, "mcon", centre, CONTACT)
+    metal_in = centre.grow(-(METAL - CONTACT) / 2)
+    _frame(layout, "metal1", metal_in, METAL)
+    bottom = Box(metal_in.x0 - METAL, metal_in.y0 - METAL, metal_in.x1 + METAL, metal_in.y0)
+    return outer, bottom
+
+
+def draw(name, kind, inner, dnw=False, layout=None, wells=None):
+    """Draw the ring around inner into layout (a new cell if None).
+
+    wells is the box of the n-wells inside, which the deep n-well's own n-well ring keeps
+    nwell.8 away from.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"ring kind must be 'ptap' or 'ntap', not {kind!r}")
+    if dnw and kind != "ptap":
+        raise ValueError("the deep n-well option encloses a PTAP ring (the isolated p-well tap)")
+    layout = layout or Layout(name)
+    outer, metal = tap_ring(layout, kind, inner)
+    if kind == "ntap":
+        enclosure = rule("diff/tap.19")
+        outer = _frame(layout, "nwell", inner.grow(-enclosure), snap(TAP + 2 * enclosure))
+    if dnw:
+        # n-well ring over the deep n-well edge, with its own NTAP ring to vdd
+        inside = rule("nwell.5a, 7")
+        well_width = snap(inside + rule("nwell.5a"))
+        enclosure = rule("diff/tap.19")
+        well_in = outer.grow(snap(rule("diff/tap.20") - enclosure))
+        if wells is not None:
+            well_in = well_in.union(wells.grow(rule("nwell.8")))
+        well_out = _frame(layout, "nwell", well_in, well_width)
+        tap_in = well_in.grow(enclosure)
+        _, dnw_metal = tap_ring(layout, "ntap", tap_in)
+        layout.paint("dnwell", well_out.grow(-rule("nwell.5a")))
+        outer = well_out
+        return Ring(kind, inner, outer, metal), layout, dnw_metal
+    return Ring(kind, inner, outer, metal), layout, None
+
+
+MARGIN = 0.45       # core to ring: covers diff/tap.20 from a P-diffusion 0.33 inside its n-well
+
+
+def _tie(layout, port, ring_metal_x, layer):
+    """Run a core port's own layer sideways onto a ring side's metal1, with a via1 from metal2."""
+    b = port
+    x0, x1 = (ring_metal_x[0], b.x1) if ring_metal_x[0] < b.x0 else (b.x0, ring_metal_x[1])
+    layout.rect(layer, x0, b.y0, x1, b.y1)
+    if layer == "metal2":
+        yc = snap((b.y0 + b.y1) / 2)
+        via1(layout, snap((ring_metal_x[0] + ring_metal_x[1]) / 2), yc)
+
+
+def enclose(name, core_layout, core_subckt, kind="ptap", dnw=False):
+    """Stand-alone instance: the core placed inside its own guard ring, ports in the top cell."""
+    layout = Layout(name)
+    layout.place(core_layout, 0.0, 0.0, "core")
+    inner = core_layout.bbox().grow(MARGIN)
+    try:
+        wells = core_layout.bbox(["nwell"])
+    except ValueError:
+        wells = None
+    ring, _, dnw_metal = draw(name, kind, inner, dnw, layout=layout, wells=wells)
+    if kind == "ntap":
+        layout.paint("nwell", inner)
+    ring_net = "vss" if kind == "ptap" else "vdd"
+    left = (ring.metal.x0, snap(ring.metal.x0 + METAL))
+    ports = list(core_subckt.ports)
+    for p in core_layout.ports:
+        if p.name == ring_net:
+            _tie(layout, p.box, left, p.layer)
+        if dnw_metal is not None and p.name == "vdd":
+            if p.layer != "metal2":
+                raise ValueError("a port tied across the p-well ring must be on metal2")
+            _tie(layout, p.box, (snap(dnw_metal.x1 - METAL), dnw_metal.x1), p.layer)
+        layout.port(p.name, p.layer, p.box, p.use, p.direction)
+    if ring_net not in ports:
+        layout.port(ring_net, "metal1", ring.metal, use="ground" if ring_net == "vss" else "power")
+        ports.append(ring_net)
+    if dnw_metal is not None and "vdd" not in ports:
+        layout.port("vdd", "metal1", dnw_metal, use="power")
+        ports.append("vdd")
+    subckt = Subcircuit(name, ports)
+    subckt.instance("core", core_subckt, list(core_subckt.ports))
+    return layout, subckt
