@@ -7,7 +7,7 @@ all: signoff
 
 layouts: build/mag/.done
 
-build/mag/.done: $(wildcard primitives/*.py)
+build/mag/.done: $(wildcard primitives/*.py) primitives/instances.toml
 	$(PYTHON) -m primitives.build --out build
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@touch $@

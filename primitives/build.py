@@ -1,29 +1,68 @@
 """Writes the Magic Tcl and SPICE of every stand-alone primitive instance into build/."""
 
 import argparse
+import os
 import sys
+import tomllib
 from pathlib import Path
 
-from . import guard_ring, mos_capacitor, starved_inverter
+from . import mos_capacitor, rules, starved_inverter
 from .guard_ring import enclose
 
-
-def _in_ring(name, core, kind="ptap", dnw=False):
-    layout, subckt = core
-    return enclose(name, layout, subckt, kind, dnw)
-
-
-# stand-alone instances, each inside its own guard ring
-INSTANCES = {
-    "starved_inverter": lambda: _in_ring(
-        "starved_inverter", starved_inverter.core("starved_inverter_core")),
-    "starved_inverter_dnw": lambda: _in_ring(
-        "starved_inverter_dnw", starved_inverter.core("starved_inverter_core"), dnw=True),
-    "mos_capacitor_vdd": lambda: _in_ring(
-        "mos_capacitor_vdd", mos_capacitor.core("mos_capacitor_vdd_core", well="vdd"), kind="ntap"),
-    "mos_capacitor_vss": lambda: _in_ring(
-        "mos_capacitor_vss", mos_capacitor.core("mos_capacitor_vss_core", well="vss")),
+# parameters of each cell and their kinds
+CELLS = {
+    "starved_inverter": (starved_inverter.core,
+                         {"wn": float, "wp": float, "length": float, "starve_n": float,
+                          "starve_p": float}),
+    "mos_capacitor": (mos_capacitor.core,
+                      {"width": float, "length": float, "fingers": int, "well": str}),
 }
+RINGS = ("ptap", "ntap")
+
+
+class InstanceError(ValueError):
+    pass
+
+
+def _value(instance, key, kind, table):
+    if key not in table:
+        raise InstanceError(f"instance {instance}: parameter {key!r} is missing")
+    value = table[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise InstanceError(f"instance {instance}: {key} must be a positive number of um, "
+                                f"not {value!r}")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise InstanceError(f"instance {instance}: {key} must be a whole number, not {value!r}")
+        return value
+    if kind is bool:
+        if not isinstance(value, bool):
+            raise InstanceError(f"instance {instance}: {key} must be true or false, not {value!r}")
+        return value
+    if not isinstance(value, str):
+        raise InstanceError(f"instance {instance}: {key} must be a string, not {value!r}")
+    return value
+
+
+def build_instance(name, table):
+    """Layout and subcircuit of one stand-alone instance from its table of parameters."""
+    cell = _value(name, "cell", str, table)
+    if cell not in CELLS:
+        raise InstanceError(f"instance {name}: unknown cell {cell!r}")
+    make, kinds = CELLS[cell]
+    ring = _value(name, "ring", str, table)
+    if ring not in RINGS:
+        raise InstanceError(f"instance {name}: ring must be one of {RINGS}, not {ring!r}")
+    deep_nwell = _value(name, "deep_nwell", bool, table)
+    known = set(kinds) | {"cell", "ring", "deep_nwell"}
+    extra = sorted(set(table) - known)
+    if extra:
+        raise InstanceError(f"instance {name}: unknown parameters {', '.join(extra)}")
+    params = {key: _value(name, key, kind, table) for key, kind in kinds.items()}
+    layout, subckt = make(f"{name}_core", **params)
+    return enclose(name, layout, subckt, ring, deep_nwell)
 
 
 def cells_in_order(layout, seen):
@@ -37,18 +76,23 @@ def cells_in_order(layout, seen):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
+    parser.add_argument("--kit", default=os.environ.get("PDK", "sky130A"))
+    parser.add_argument("--instances", default=str(Path(__file__).with_name("instances.toml")))
     args = parser.parse_args(argv)
+    try:
+        rules.for_kit(args.kit)
+        table = tomllib.loads(Path(args.instances).read_text())
+        built = {name: build_instance(name, params) for name, params in table.items()}
+    except (ValueError, OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"primitives.build: {error}")
     out = Path(args.out)
     (out / "mag").mkdir(parents=True, exist_ok=True)
     (out / "spice").mkdir(parents=True, exist_ok=True)
     script = ["drc off", "snap internal"]
     seen = set()
-    for name, make in INSTANCES.items():
-        layout, subckt = make()
-        if layout.name != name or subckt.name != name:
-            sys.exit(f"instance {name} was built as {layout.name} / {subckt.name}")
-        (out / "spice" / f"{name}.spice").write_text(f"* {name}, written by primitives/build.py\n"
-                                                    + subckt.text())
+    for name, (layout, subckt) in built.items():
+        (out / "spice" / f"{name}.spice").write_text(
+            f"* {name}, written by primitives/build.py\n" + subckt.text())
         for cell in cells_in_order(layout, seen):
             (out / "mag" / f"{cell.name}.tcl").write_text(cell.tcl())
             script.append(f"source {cell.name}.tcl")

@@ -84,3 +84,13 @@ def rule(name):
         return RULES[name].value
     except KeyError:
         raise KeyError(f"no layout rule named {name!r}") from None
+
+
+KITS = ("sky130A",)
+
+
+def for_kit(kit):
+    """The rule table of a kit; the generators draw for sky130A only."""
+    if kit not in KITS:
+        raise ValueError(f"no rule table for kit {kit!r}; the primitives draw for {', '.join(KITS)}")
+    return RULES
