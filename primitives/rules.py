@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-GRID = 0.005
+GRID = 0.005    # manufacturing grid, um
 
 
 @dataclass(frozen=True)
@@ -13,8 +13,6 @@ class Rule:
 
 
 _TABLE = [
-    # grid
-    Rule(0.005, "x.1", "manufacturing grid"),
     # thick-oxide diffusion and taps
     Rule(0.29, "diff/tap.14", "MV diffusion width"),
     Rule(0.15, "diff/tap.1", "MV tap width"),

@@ -1,0 +1,46 @@
+# jaltrimosc
+
+A trimmed current-starved ring oscillator on SKY130 that clocks the program and erase
+charge pump of an embedded NVM macro. It is built only from the thick-oxide
+`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` devices, runs from
+3.3 V ±10% and gives a 20 MHz divided clock with a 4-bit trim. Every cell comes from a
+Python generator in `primitives/` that writes the cell's Magic Tcl and its SPICE
+subcircuit from the same parameters.
+
+The specification is `signoff/oscillator.limits.toml`. What is not built or not met yet
+is listed in `signoff/pending`, which CI prints at the end of every run.
+
+## Build and test
+
+```
+make          # generators, Magic layouts, then signoff on the primitives and the oscillator
+make test     # pytest
+```
+
+`.ci/run` installs what it needs, runs both and prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC in Magic and KLayout, LVS with netgen, extraction, the specification's rows) |
+| Magic | turning the generators' Tcl into layouts |
+| ngspice | the benches |
+| netgen, KLayout | run by `signoff` for LVS and DRC |
+| Python 3.11 with pytest and numpy | generators and tests |
+
+The kit is read from `$PDK_ROOT/sky130A`. `signoff` is a tool that the project needs and
+does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer, one generator per cell, `instances.toml` (the stand-alone instances) |
+| `benches/` | ngspice decks of the primitives and the C–V bench |
+| `signoff/` | sign-off configurations, the locked limits, the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest tests |
+
+Nothing under `build/` is committed.
