@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all layouts signoff test clean
+.PHONY: all layouts signoff test cv clean
 
 all: signoff
 
@@ -18,6 +18,9 @@ signoff: layouts
 
 test: layouts
 	$(PYTHON) -m pytest -q tests
+
+cv:
+	$(PYTHON) benches/cv.py
 
 clean:
 	rm -rf build

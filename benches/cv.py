@@ -155,7 +155,7 @@ def summarize(vg, c):
             raise CvError(f"no sweep point at {v} V")
         at[v] = c[index[0]]
     swing = c[vg <= VDD + 1e-6]
-    return {"at": at, "min": swing.min(), "max": swing.max(),
+    return {"at": at, "min": swing.min(), "max": swing.max(), "v_min": vg[np.argmin(swing)],
             "flatness": (swing.max() - swing.min()) / swing.mean()}
 
 
@@ -172,22 +172,19 @@ def source_state():
 
 
 def report(results, sizes):
-    header = ["corner", "well", "c_0v_ff", "c_1v65_ff", "c_3v3_ff", "c_min_ff", "c_max_ff",
-              "flatness"]
-    rows = []
-    for corner, sweep in results.items():
-        for well in WELLS:
-            s = summarize(sweep["vg"], sweep[well])
-            rows.append([corner, well, *(f"{s['at'][v] * 1e15:.3f}" for v in REPORT_AT),
-                         f"{s['min'] * 1e15:.3f}", f"{s['max'] * 1e15:.3f}", f"{s['flatness']:.3f}"])
+    header = ["corner", "well", "c_0v_ff", "c_1v65_ff", "c_3v3_ff", "c_min_ff", "vg_at_min_v",
+              "c_max_ff", "flatness"]
+    summaries = {(corner, well): summarize(sweep["vg"], sweep[well])
+                 for corner, sweep in results.items() for well in WELLS}
+    rows = [[corner, well, *(f"{s['at'][v] * 1e15:.3f}" for v in REPORT_AT),
+             f"{s['min'] * 1e15:.3f}", f"{s['v_min']:.2f}", f"{s['max'] * 1e15:.3f}",
+             f"{s['flatness']:.3f}"] for (corner, well), s in summaries.items()]
     csv = "\n".join(",".join(r) for r in [header] + rows) + "\n"
     widths = [max(len(r[i]) for r in [header] + rows) for i in range(len(header))]
-    table = ["  ".join(cell.rjust(w) for cell, w in zip(r, widths)) for r in [header] + rows]
-
-    lines = table + [""]
+    lines = ["  ".join(cell.rjust(w) for cell, w in zip(r, widths)) for r in [header] + rows]
+    lines.append("")
     for corner in results:
-        flatness = {r[1]: float(r[7]) for r in rows if r[0] == corner}
-        best = min(flatness, key=flatness.get)
+        best = min(WELLS, key=lambda well: summaries[corner, well]["flatness"])
         lines.append(f"{corner}: well at {best} is flattest over 0 to {VDD} V")
     hand = hand_capacitance(**sizes[HAND_WELL])
     if "tt" in results:
@@ -219,7 +216,8 @@ def main(argv=None):
     try:
         sizes = geometry()
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futures = {c: pool.submit(run_corner, c, run_dir, sizes) for c in args.corners}
+            futures = {c: pool.submit(run_corner, c, run_dir, sizes)
+                       for c in dict.fromkeys(args.corners)}
             failures = []
             results = {}
             for corner, future in futures.items():

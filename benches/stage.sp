@@ -2,25 +2,34 @@
 .param ibias=2u cload=8f
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+
 * bias diodes, same size and length as the starving devices
+.subckt bias_diodes vp vn vdd
 Ip vp 0 {ibias}
-XDP vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
+XDP1 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
 XDP2 vp vp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
 In vdd vn {ibias}
-XDN vn vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XDN1 vn vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
 XDN2 vn vn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
-* the second stage has its own diodes: shared bias nodes are kicked by both stages' edges
-Ip2 vp2 0 {ibias}
-XDP3 vp2 vp2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-XDP4 vp2 vp2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-In2 vdd vn2 {ibias}
-XDN3 vn2 vn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
-XDN4 vn2 vn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+.ends bias_diodes
+
+* each stage has its own diodes: shared bias nodes are kicked by every stage's edges
 Vin in 0 pulse(0 {vdd} 20n 0.5n 0.5n 100n 200n)
+Xbias vp vn vdd bias_diodes
 Xstage in out vp vn vdd vss starved_inverter
 Cload out 0 {cload}
-Xstage_dnw in out_dnw vp2 vn2 vdd vss starved_inverter_dnw
+Xbias_dnw vp_dnw vn_dnw vdd bias_diodes
+Xstage_dnw in out_dnw vp_dnw vn_dnw vdd vss starved_inverter_dnw
 Cload_dnw out_dnw 0 {cload}
+Xbias_pull vp_pull vn_pull vdd bias_diodes
+Xstage_pull in out_pull vp_pull vn_pull vdd vdd vss starved_inverter_pull
+Cload_pull out_pull 0 {cload}
+
+* stopped ring: starving devices off, input at mid supply, en low
+Vmid mid 0 {vdd/2}
+Xheld mid out_held vdd 0 0 vdd vss starved_inverter_pull
+Cload_held out_held 0 {cload}
+
 .control
 set num_threads=1
 tran 0.05n 220n
@@ -29,10 +38,16 @@ meas tran fall_s trig v(in) val=$&half rise=1 targ v(out) val=$&half fall=1
 meas tran rise_s trig v(in) val=$&half fall=1 targ v(out) val=$&half rise=1
 meas tran fall_dnw_s trig v(in) val=$&half rise=1 targ v(out_dnw) val=$&half fall=1
 meas tran rise_dnw_s trig v(in) val=$&half fall=1 targ v(out_dnw) val=$&half rise=1
+meas tran fall_pull_s trig v(in) val=$&half rise=1 targ v(out_pull) val=$&half fall=1
+meas tran rise_pull_s trig v(in) val=$&half fall=1 targ v(out_pull) val=$&half rise=1
+meas tran held_v find v(out_held) at=219n
 let fall_ns = fall_s * 1e9
 let rise_ns = rise_s * 1e9
 let fall_dnw_ns = fall_dnw_s * 1e9
 let rise_dnw_ns = rise_dnw_s * 1e9
-print fall_ns rise_ns fall_dnw_ns rise_dnw_ns
+let fall_pull_ns = fall_pull_s * 1e9
+let rise_pull_ns = rise_pull_s * 1e9
+let held_pct = held_v / v(vdd)[0] * 100
+print fall_ns rise_ns fall_dnw_ns rise_dnw_ns fall_pull_ns rise_pull_ns held_pct
 .endc
 .end

@@ -13,7 +13,7 @@ from .guard_ring import enclose
 CELLS = {
     "starved_inverter": (starved_inverter.core,
                          {"wn": float, "wp": float, "length": float, "starve_n": float,
-                          "starve_p": float}),
+                          "starve_p": float, "enable_pull": bool}),
     "mos_capacitor": (mos_capacitor.core,
                       {"width": float, "length": float, "fingers": int, "well": str}),
 }

@@ -1,4 +1,8 @@
-"""Current-starved inverter: starving PMOS, inverter pair and starving NMOS, two fingers each."""
+"""Current-starved inverter: starving PMOS, inverter pair and starving NMOS, two fingers each.
+
+The enable pull is a PMOS from out to vdd, on while en is low, for the stage that must sit at a
+rail when the ring is stopped (review R2-3).
+"""
 
 from .magic import Layout, snap
 from .mos import STUB, MosRow, check_finger, stub, track, via1
@@ -10,15 +14,17 @@ TAP = snap(rule("licon.1") + 2 * rule("licon.7"))
 PORTS = ["in", "out", "pbias", "nbias", "vdd", "vss"]
 
 
-def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0):
+def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0, enable_pull=False):
     """The stage without a guard ring. Every device has two fingers; the NMOS bulk is the substrate."""
     check_finger(wn, "starving NMOS")
     check_finger(wp, "starving PMOS")
+    pull_nodes, pull_gates = (["out"], [("en", length)]) if enable_pull else ([], [])
     nrow = MosRow("n", wn, ["vss", "nmid", "out", "nmid", "vss"],
                   [("nbias", starve_n), ("in", length), ("in", length), ("nbias", starve_n)],
                   bulk="vss", gate_side="below", prefix="N")
-    prow = MosRow("p", wp, ["vdd", "pmid", "out", "pmid", "vdd"],
-                  [("pbias", starve_p), ("in", length), ("in", length), ("pbias", starve_p)],
+    prow = MosRow("p", wp, ["vdd", "pmid", "out", "pmid", "vdd"] + pull_nodes,
+                  [("pbias", starve_p), ("in", length), ("in", length), ("pbias", starve_p)]
+                  + pull_gates,
                   bulk="vdd", gate_side="above", prefix="P")
     layout = Layout(name)
     nsd, ngate = nrow.draw(layout, 0.0, 0.0)
@@ -45,6 +51,9 @@ def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0):
     ng = snap((ngate[0].y0 + ngate[0].y1) / 2)
     pg = snap((pgate[0].y0 + pgate[0].y1) / 2)
     gate_tracks = {"nbias": ng, "in_n": snap(ng - PITCH), "pbias": pg, "in_p": snap(pg + PITCH)}
+    if enable_pull:
+        gate_tracks["en"] = snap(pg + 2 * PITCH)
+    ports = PORTS[:4] + (["en"] if enable_pull else []) + PORTS[4:]
     for t in nsd + psd:
         stub(layout, t, sd_tracks[t.net])
     for t in ngate:
@@ -61,12 +70,12 @@ def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0):
     boxes = {}
     for net, y in list(sd_tracks.items()) + list(gate_tracks.items()):
         boxes[net] = track(layout, y, x0, x1)
-    for net in PORTS:
+    for net in ports:
         key = "in_n" if net == "in" else net
         use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
         direction = {"in": "input", "out": "output"}.get(net, "inout")
         layout.port(net, "metal2", boxes[key], use, direction)
-    subckt = Subcircuit(name, PORTS)
+    subckt = Subcircuit(name, ports)
     for row in (nrow, prow):
         for d in row.devices():
             subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)

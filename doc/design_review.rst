@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan in architecture.md was reviewed twice before design work. Findings 1
+to 7 come from the first review, done in one round by three readers, and R2-1
+to R2-3 from a second reading of the plan (issue 7) in which nothing was
+simulated. A test or run marked planned does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - high
+     - A ladder of res_xhigh_po (body tc1 −2.47e-3/K) puts the clock near
+       26 MHz at tt, 3.3 V, 125 C and near 16 MHz at 3.0 V, −40 C with the
+       27 C code held. ngspice drops that coefficient, so every simulation
+       passes while silicon drifts.
+     - The ladder is res_high_po, and xhigh_po is not used where the
+       frequency depends on it. The hand model carries the kit's
+       coefficients.
+     - benches/ladder_tc.py prints R beside the hand value (exists, figures
+       in R2-1). A ladder bench that fails on a flat resistor, the hand-model
+       test at −40 and 125 C and the schematic spread bench at all five
+       corners are planned.
+   * - 2
+     - high
+     - A budget of N·C·VDD·f alone misses the crowbar current of each starved
+       stage. With it the worst case (ff, 3.6 V, 125 C) is 39 to 41 µA
+       against 40 µA, and the first-order model reads about 1.3 times fast.
+     - The budget carries the crowbar term and the stage capacitance is
+       planned at 8 fF. The hand model prints both forms, and B and the
+       centre code are set from ngspice.
+     - Schematic spread bench at ff, 3.6 V, 125 C and ss, 3.0 V, −40 C as the
+       first oscillator gate, then the current row on the extracted netlist
+       (planned).
+   * - 3
+     - high
+     - Halving a 0.75 µm starving NMOS for the fault gives 0.375 µm, which
+       the g5v0d10v5 models do not bin. ngspice stops, and a crash is no
+       catch.
+     - Every starving NMOS is at least two fingers of at least 0.42 µm, and
+       the fault patch drops one finger in the generator.
+     - check_finger in primitives/mos.py refuses a finger under 0.42 µm, and
+       tests/test_primitives.py checks the refusal and the two fingers of the
+       starving NMOS (both exist). The fault half_starving_nmos failing
+       spec:freq_trimmed is planned.
+   * - 4
+     - high
+     - Runs of 1 µs started from ``en`` leave 5 to 13 output periods once the
+       reference has settled, and a count n/T over that window is off by up
+       to 1/n against the 0.5% count rows.
+     - Frequency runs start from a settled operating point, released by an
+       ``.ic`` on a top-cell label, and skip and measure fixed numbers of
+       periods. The post script takes (n − 1)/(t_last − t_first) from
+       interpolated crossings.
+     - Post-script tests on synthetic waveforms and the count rows on every
+       frequency bench (planned).
+   * - 5
+     - medium
+     - Crossing runs such as ss devices with low resistors have no
+       corner_id. Borrowing the ss code gives about 27 MHz, a miss made by
+       the table and not by the design.
+     - The trim table has a row for every corner that any configuration
+       declares, crossings included from corner_id 5. A missing row fails
+       the run, and there is no default code.
+     - Table-reader test with a missing corner, and the crossing runs outside
+       CI (planned).
+   * - 6
+     - medium
+     - A fully-on nfet_g5v0d10v5 switch gets negative thermal noise in the
+       kit, so .noise reads low or nan and the trnoise sources sized from it
+       make the jitter and phase-noise rows optimistic.
+     - Trim switches go on the PMOS side where the bank allows. The noise
+       bench fails on a negative or nan contribution and compares its
+       trnoise sizes with a hand figure for 4kT/R and the mirrors.
+     - Noise bench self-check and its hand comparison for the stretch rows
+       (planned).
+   * - 7
+     - medium
+     - The 2-core CI budget closes only at about 4.4 s per µs of extracted
+       transient, and the table search, startup, noise and fault builds
+       were not counted.
+     - Settled-start runs keep each run near 1 µs and the total near 700 µs.
+       Every line is in the budget and the 2-core column gates.
+     - Cost per µs measured on the first extracted netlist, and CI's own run
+       time on each landing (planned).
+   * - R2-1
+     - high
+     - The plan's primitives table calls resistor_ladder an xhigh_po
+       serpentine, against its own signal-path rule. A ladder built that way
+       reads flat in ngspice and every row passes, while in silicon R falls
+       by about a fifth at 125 C and the clock lands near 26 MHz against
+       the 23 MHz limit.
+     - The table entry becomes a high_po serpentine. primitives/spice.py
+       already accepts res_high_po and no xhigh_po device. The ladder bench
+       is to fail when the device is not high_po or R departs from the hand
+       value.
+     - benches/ladder_tc.py (exists, prints only) gives for segments of
+       0.35 by 50 µm at tt a high_po of 49.28, 50.71 and 53.78 kΩ at −40, 27
+       and 125 C against 49.24, 50.71 and 53.86 kΩ by hand, and an xhigh_po
+       of 368.57, 368.58 and 368.54 kΩ against 434.04, 368.58 and
+       288.92 kΩ (``python3 benches/ladder_tc.py``, ngspice-45, on
+       5c028e1). The failing ladder bench is planned.
+   * - R2-2
+     - medium
+     - The bank sinks Ibias into the PMOS diode, and a PMOS copy feeds the
+       NMOS diode on ``nbias``. A pump on ``nbias`` in the PLL release sees
+       the diode's 1/gm of some tens of kΩ, so the loop cannot integrate,
+       and ``pbias`` still follows the trim current, so only the falling
+       ramps respond.
+     - ``nbias`` is generated first and ``pbias`` is derived from it through
+       an NMOS mirror into the PMOS diode. A switch or metal option
+       disconnects the ``nbias`` diode and the trim current for the PLL.
+     - Bias-core bench that drives ``nbias`` from a source with the diode
+       disconnected and checks that ``pbias`` follows and both ramps speed
+       up (planned).
+   * - R2-3
+     - high
+     - With ``en`` low the bias collapses. If S1 is the held stage, S5 can
+       stop part-way through its ramp and drift on leakage, and the
+       unstarved restoring inverter then conducts from supply to ground for
+       as long as the clock is off. Every current row runs with ``en`` high.
+     - S5, whose output is the restoring inverter's input, is the stage held
+       at a rail while ``en`` is low.
+     - Disabled supply-current bench entered from a running ring by ``en``
+       falling, at ff, 3.6 V, 125 C and ss, 3.0 V, −40 C (planned, no row in
+       the locked limits).
