@@ -106,7 +106,7 @@ simulated. A test or run marked planned does not exist yet.
        and 125 C against 49.24, 50.71 and 53.86 kΩ by hand, and an xhigh_po
        of 368.57, 368.58 and 368.54 kΩ against 434.04, 368.58 and
        288.92 kΩ (``python3 benches/ladder_tc.py``, ngspice-45, on
-       5c028e1). The failing ladder bench is planned.
+       c43acba). The failing ladder bench is planned.
    * - R2-2
      - medium
      - The bank sinks Ibias into the PMOS diode, and a PMOS copy feeds the

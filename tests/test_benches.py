@@ -1,0 +1,98 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cv  # noqa: E402
+import ladder_tc  # noqa: E402
+
+SIZES = {"vdd": {"width": 0.84, "length": 1.0, "fingers": 2},
+         "vss": {"width": 0.84, "length": 1.0, "fingers": 2}}
+VG = np.round(np.arange(cv.POINTS) * cv.STEP, 6)
+
+
+def _flat(level):
+    return np.full(cv.POINTS, level)
+
+
+def _dipped(level, depth):
+    c = _flat(level)
+    c[VG > 2.0] = level * (1 - depth)
+    return c
+
+
+# C-V summary
+
+def test_summary_finds_min_and_max_in_either_order():
+    rising = np.linspace(2e-15, 5e-15, cv.POINTS)
+    s = cv.summarize(VG, rising)
+    assert s["min"] == pytest.approx(2e-15) and s["v_min"] == 0.0
+    falling = rising[::-1]
+    s = cv.summarize(VG, falling)
+    assert s["min"] == pytest.approx(falling[VG <= cv.VDD + 1e-6].min())
+    assert s["v_min"] == pytest.approx(cv.VDD)
+
+
+def test_summary_ignores_points_above_the_swing():
+    c = _flat(5e-15)
+    c[VG > cv.VDD + 1e-6] = 1e-15
+    assert cv.summarize(VG, c)["flatness"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("flat_well,dipped_well", [("vdd", "vss"), ("vss", "vdd")])
+def test_report_picks_the_flatter_connection_in_both_orders(flat_well, dipped_well):
+    sweep = {"vg": VG, flat_well: _dipped(5e-15, 0.1), dipped_well: _dipped(5e-15, 0.5)}
+    _, text = cv.report({"tt": sweep}, SIZES)
+    assert f"tt: well at {flat_well} is flattest" in text
+
+
+def test_summary_without_a_report_point_fails():
+    with pytest.raises(cv.CvError):
+        cv.summarize(VG[1:], _flat(5e-15)[1:])
+
+
+def test_hand_capacitance_is_the_oxide_plate():
+    # 3.9 * 8.854e-12 / 11.75e-9 F/m2 is 2.939 fF/um2, over 2 * 0.84 * 1.0 um2
+    assert cv.hand_capacitance(0.84, 1.0, 2) == pytest.approx(4.937e-15, rel=1e-3)
+
+
+# ladder temperature deck
+
+GOOD_LOG = "\n".join([
+    "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000",
+    "ladder_tc -40 49280 368570",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+    "ladder_tc 27 50710 368580",
+    "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000",
+    "ladder_tc 125 53780 368540",
+])
+
+
+def test_ladder_log_is_read():
+    values = ladder_tc.parse(GOOD_LOG)
+    assert values[125]["high_po"] == 53780 and values[-40]["xhigh_po"] == 368570
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("ladder_tc 125 53780 368540", "ladder_tc 125 53780"),
+    GOOD_LOG.replace("53780", "fifty"),
+    GOOD_LOG.replace("ladder_tc 27 50710 368580\n", ""),
+    GOOD_LOG.replace("TEMP = 125.000000", "TEMP = 27.000000"),
+    GOOD_LOG + "\nError: unknown subckt",
+    GOOD_LOG.replace("53780", "-53780"),
+    "",
+])
+def test_ladder_log_that_is_garbled_or_short_fails(log):
+    with pytest.raises(SystemExit):
+        ladder_tc.parse(log)
+
+
+def test_ladder_hand_values_follow_the_sign_of_the_coefficient():
+    assert ladder_tc.hand(50e3, "high_po", 125) > 50e3 > ladder_tc.hand(50e3, "high_po", -40)
+    assert ladder_tc.hand(368e3, "xhigh_po", 125) < 368e3 < ladder_tc.hand(368e3, "xhigh_po", -40)
+    # 1 + 0.514e-3 * 98 + 0.122e-5 * 98^2 = 1.06209
+    assert ladder_tc.hand(1.0, "high_po", 125) == pytest.approx(1.06209, rel=1e-5)

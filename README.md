@@ -17,7 +17,11 @@ make          # generators, Magic layouts, then signoff on the primitives and th
 make test     # pytest
 ```
 
-`.ci/run` installs what it needs, runs both and prints `signoff/pending`.
+`.ci/run` installs what it needs, runs both and prints `signoff/pending`. Two studies
+run outside CI. `make cv` sweeps the MOS capacitor's C–V curve at tt, ss and ff, and
+`python3 benches/ladder_tc.py` prints the high_po and xhigh_po segments' resistance over
+temperature beside the kit's coefficients. Their results are in `doc/design.rst` and
+`doc/design_review.rst`.
 
 ## Tools
 
@@ -40,7 +44,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer, one generator per cell, `instances.toml` (the stand-alone instances) |
 | `benches/` | ngspice decks of the primitives and the C–V bench |
 | `signoff/` | sign-off configurations, the locked limits, the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes (`design.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests |
 
 Nothing under `build/` is committed.
