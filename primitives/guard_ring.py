@@ -11,6 +11,7 @@ CONTACT = rule("licon.1")
 TAP_OVERLAP = rule("licon.7")
 TAP = snap(CONTACT + 2 * TAP_OVERLAP)           # ring diffusion width
 METAL = snap(rule("mcon.1") + 2 * rule("met1.5"))
+MARGIN = 0.45       # core to ring: covers diff/tap.20 from a P-diffusion 0.33 inside its n-well
 
 
 @dataclass
@@ -45,8 +46,8 @@ def tap_ring(layout, kind, inner):
     return outer, bottom
 
 
-def draw(name, kind, inner, dnw=False, layout=None, wells=None):
-    """Draw the ring around inner into layout (a new cell if None).
+def draw(layout, kind, inner, dnw=False, wells=None):
+    """Draw the ring around inner into layout.
 
     wells is the box of the n-wells inside, which the deep n-well's own n-well ring keeps
     nwell.8 away from.
@@ -55,7 +56,6 @@ def draw(name, kind, inner, dnw=False, layout=None, wells=None):
         raise ValueError(f"ring kind must be 'ptap' or 'ntap', not {kind!r}")
     if dnw and kind != "ptap":
         raise ValueError("the deep n-well option encloses a PTAP ring (the isolated p-well tap)")
-    layout = layout or Layout(name)
     outer, metal = tap_ring(layout, kind, inner)
     if kind == "ntap":
         enclosure = rule("diff/tap.19")
@@ -73,16 +73,13 @@ def draw(name, kind, inner, dnw=False, layout=None, wells=None):
         _, dnw_metal = tap_ring(layout, "ntap", tap_in)
         layout.paint("dnwell", well_out.grow(-rule("nwell.5a")))
         outer = well_out
-        return Ring(kind, inner, outer, metal), layout, dnw_metal
-    return Ring(kind, inner, outer, metal), layout, None
+        return Ring(kind, inner, outer, metal), dnw_metal
+    return Ring(kind, inner, outer, metal), None
 
 
-MARGIN = 0.45       # core to ring: covers diff/tap.20 from a P-diffusion 0.33 inside its n-well
 
-
-def _tie(layout, port, ring_metal_x, layer):
+def _tie(layout, b, ring_metal_x, layer):
     """Run a core port's own layer sideways onto a ring side's metal1, with a via1 from metal2."""
-    b = port
     x0, x1 = (ring_metal_x[0], b.x1) if ring_metal_x[0] < b.x0 else (b.x0, ring_metal_x[1])
     layout.rect(layer, x0, b.y0, x1, b.y1)
     if layer == "metal2":
@@ -99,7 +96,7 @@ def enclose(name, core_layout, core_subckt, kind="ptap", dnw=False):
         wells = core_layout.bbox(["nwell"])
     except ValueError:
         wells = None
-    ring, _, dnw_metal = draw(name, kind, inner, dnw, layout=layout, wells=wells)
+    ring, dnw_metal = draw(layout, kind, inner, dnw, wells)
     if kind == "ntap":
         layout.paint("nwell", inner)
     ring_net = "vss" if kind == "ptap" else "vdd"
