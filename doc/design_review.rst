@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan in architecture.md was reviewed twice before design work. Findings 1
-to 7 come from the first review, done in one round by three readers, and R2-1
-to R2-3 from a second reading of the plan (issue 7) in which nothing was
-simulated. A test or run marked planned does not exist yet.
+Two sets of findings were made against the plan in architecture.md before
+design work. Findings 1 to 7 come from the review recorded with the plan, one
+round by three readers, and R2-1 to R2-3 from a second reading of the plan
+(issue 7) in which nothing was simulated. A test or run marked planned does
+not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -97,15 +98,16 @@ simulated. A test or run marked planned does not exist yet.
        reads flat in ngspice and every row passes, while in silicon R falls
        by about a fifth at 125 C and the clock lands near 26 MHz against
        the 23 MHz limit.
-     - The table entry becomes a high_po serpentine. primitives/spice.py
+     - The project's resistor_ladder is a high_po serpentine, and its row in
+       ``signoff/pending`` says so until it is drawn. primitives/spice.py
        already accepts res_high_po and no xhigh_po device. The ladder bench
        is to fail when the device is not high_po or R departs from the hand
        value.
      - benches/ladder_tc.py (exists, prints only) gives for segments of
-       0.35 by 50 µm at tt a high_po of 49.28, 50.71 and 53.78 kΩ at −40, 27
-       and 125 C against 49.24, 50.71 and 53.86 kΩ by hand, and an xhigh_po
-       of 368.57, 368.58 and 368.54 kΩ against 434.04, 368.58 and
-       288.92 kΩ (``python3 benches/ladder_tc.py``, ngspice-45, on
+       0.35 by 50 µm at tt a high_po of 49.28, 50.71 and 53.78 kΩ at −40,
+       27 and 125 C against hand values of 49.24, 50.71 and 53.86 kΩ, and
+       an xhigh_po of 368.57, 368.58 and 368.54 kΩ against 434.04, 368.58
+       and 288.92 kΩ (``python3 benches/ladder_tc.py``, ngspice-45, on
        c43acba). The failing ladder bench is planned.
    * - R2-2
      - medium
