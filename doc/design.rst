@@ -66,7 +66,7 @@ signed off by ``signoff run signoff/primitives.toml``, which ran DRC in Magic
 and in the KLayout deck, LVS with device sizes and extraction, the rows below
 on the extracted netlists at tt, ss at 3.0 V and 125 C and ff at 3.6 V and
 −40 C, and the three guard-ring faults. It ended in SIGNOFF PASS at commit
-c43acba.
+fbfd32a.
 
 .. list-table:: Instances
    :header-rows: 1
@@ -132,7 +132,7 @@ so a transition of half the supply takes about 10 fF × 1.65 V / 2 µA, or
 
 The delay follows C · VDD / 2I, so with the current held it grows with the
 supply, and the ff corner at 3.6 V is the slowest of the three. These figures
-come from ``signoff sim signoff/primitives.toml stage`` at commit c43acba.
+come from ``signoff sim signoff/primitives.toml stage`` at commit fbfd32a.
 
 Two stages that shared one pair of bias diodes in an early form of the bench
 ran 27% faster (5.2 ns against 7.1 ns at tt), because each edge kicks the
@@ -247,6 +247,7 @@ under ``build/cv/`` and the summary to ``build/cv/summary.txt`` and
 Run times
 ---------
 
-On this machine's 8 cores, ``signoff run signoff/primitives.toml`` took 16 s
-with its three fault runs, ``signoff run signoff/oscillator.toml`` under 1 s,
-and ``.ci/run`` on a clean clone 22 s in all, at commit 5c028e1.
+On this machine's 8 cores, ``signoff run signoff/primitives.toml`` took 17 s
+with its three fault runs and ``signoff run signoff/oscillator.toml`` under
+1 s, at commit fbfd32a. ``.ci/run`` on a clean clone with an empty HOME, held to two cores with
+``taskset -c 0,1``, took 40 s in all at the same commit.
