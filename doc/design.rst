@@ -249,5 +249,5 @@ Run times
 
 On this machine's 8 cores, ``signoff run signoff/primitives.toml`` took 17 s
 with its three fault runs and ``signoff run signoff/oscillator.toml`` under
-1 s, at commit fbfd32a. ``.ci/run`` on a clean clone with an empty HOME, held to two cores with
-``taskset -c 0,1``, took 40 s in all at the same commit.
+1 s, at commit fbfd32a. ``.ci/run`` on a clean clone with an empty HOME, held
+to two cores with ``taskset -c 0,1``, took 40 s in all at the same commit.
