@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from primitives import mos_capacitor  # noqa: E402
+from primitives import build, mos_capacitor  # noqa: E402
 
 DECK = Path(__file__).with_name("cv.sp")
 INSTANCES = ROOT / "primitives" / "instances.toml"
@@ -57,10 +57,15 @@ def geometry(instances=INSTANCES):
     out = {}
     for well in WELLS:
         name = f"mos_capacitor_{well}"
-        entry = table.get(name)
-        if entry is None or entry.get("cell") != "mos_capacitor" or entry.get("well") != well:
-            raise CvError(f"{instances}: no mos_capacitor instance {name} with well {well}")
-        out[well] = {key: entry[key] for key in ("width", "length", "fingers")}
+        if name not in table:
+            raise CvError(f"{instances}: no instance {name}")
+        try:
+            cell, _, _, params = build.parameters(name, table[name])
+        except build.InstanceError as error:
+            raise CvError(str(error)) from None
+        if cell != "mos_capacitor" or params["well"] != well:
+            raise CvError(f"{instances}: {name} is not a mos_capacitor with its well at {well}")
+        out[well] = {key: params[key] for key in ("width", "length", "fingers")}
     return out
 
 

@@ -30,6 +30,16 @@ Vmid mid 0 {vdd/2}
 Xheld mid out_held vdd 0 0 vdd vss starved_inverter_pull
 Cload_held out_held 0 {cload}
 
+* for comparison only, printed without a row: the plain stage stopped the same way,
+* and two stages hung on one pair of diodes
+Xheld_plain mid out_held_plain vdd 0 vdd vss starved_inverter
+Cload_held_plain out_held_plain 0 {cload}
+Xbias_shared vp_shared vn_shared vdd bias_diodes
+Xshared_a in out_shared_a vp_shared vn_shared vdd vss starved_inverter
+Cload_shared_a out_shared_a 0 {cload}
+Xshared_b in out_shared_b vp_shared vn_shared vdd vss starved_inverter
+Cload_shared_b out_shared_b 0 {cload}
+
 .control
 set num_threads=1
 tran 0.05n 220n
@@ -41,6 +51,8 @@ meas tran rise_dnw_s trig v(in) val=$&half fall=1 targ v(out_dnw) val=$&half ris
 meas tran fall_pull_s trig v(in) val=$&half rise=1 targ v(out_pull) val=$&half fall=1
 meas tran rise_pull_s trig v(in) val=$&half fall=1 targ v(out_pull) val=$&half rise=1
 meas tran held_v find v(out_held) at=219n
+meas tran held_plain_v find v(out_held_plain) at=219n
+meas tran fall_shared_s trig v(in) val=$&half rise=1 targ v(out_shared_a) val=$&half fall=1
 let fall_ns = fall_s * 1e9
 let rise_ns = rise_s * 1e9
 let fall_dnw_ns = fall_dnw_s * 1e9
@@ -48,6 +60,9 @@ let rise_dnw_ns = rise_dnw_s * 1e9
 let fall_pull_ns = fall_pull_s * 1e9
 let rise_pull_ns = rise_pull_s * 1e9
 let held_pct = held_v / v(vdd)[0] * 100
+let held_plain_pct = held_plain_v / v(vdd)[0] * 100
+let fall_shared_ns = fall_shared_s * 1e9
 print fall_ns rise_ns fall_dnw_ns rise_dnw_ns fall_pull_ns rise_pull_ns held_pct
+print held_plain_pct fall_shared_ns
 .endc
 .end

@@ -46,12 +46,12 @@ def _value(instance, key, kind, table):
     return value
 
 
-def build_instance(name, table):
-    """Layout and subcircuit of one stand-alone instance from its table of parameters."""
+def parameters(name, table):
+    """Cell, ring, deep n-well flag and the cell's checked parameters of one instance."""
     cell = _value(name, "cell", str, table)
     if cell not in CELLS:
         raise InstanceError(f"instance {name}: unknown cell {cell!r}")
-    make, kinds = CELLS[cell]
+    kinds = CELLS[cell][1]
     ring = _value(name, "ring", str, table)
     if ring not in RINGS:
         raise InstanceError(f"instance {name}: ring must be one of {RINGS}, not {ring!r}")
@@ -61,7 +61,13 @@ def build_instance(name, table):
     if extra:
         raise InstanceError(f"instance {name}: unknown parameters {', '.join(extra)}")
     params = {key: _value(name, key, kind, table) for key, kind in kinds.items()}
-    layout, subckt = make(f"{name}_core", **params)
+    return cell, ring, deep_nwell, params
+
+
+def build_instance(name, table):
+    """Layout and subcircuit of one stand-alone instance from its table of parameters."""
+    cell, ring, deep_nwell, params = parameters(name, table)
+    layout, subckt = CELLS[cell][0](f"{name}_core", **params)
     return enclose(name, layout, subckt, ring, deep_nwell)
 
 

@@ -96,3 +96,18 @@ def test_ladder_hand_values_follow_the_sign_of_the_coefficient():
     assert ladder_tc.hand(368e3, "xhigh_po", 125) < 368e3 < ladder_tc.hand(368e3, "xhigh_po", -40)
     # 1 + 0.514e-3 * 98 + 0.122e-5 * 98^2 = 1.06209
     assert ladder_tc.hand(1.0, "high_po", 125) == pytest.approx(1.06209, rel=1e-5)
+
+
+# capacitor sizes come through the instance checks
+
+def test_cv_geometry_refuses_a_garbled_instance(tmp_path):
+    bad = tmp_path / "instances.toml"
+    bad.write_text('[mos_capacitor_vdd]\ncell = "mos_capacitor"\nring = "ntap"\n'
+                   'deep_nwell = false\nwidth = "wide"\nlength = 1.0\nfingers = 2\nwell = "vdd"\n')
+    with pytest.raises(cv.CvError, match="width"):
+        cv.geometry(bad)
+
+
+def test_cv_geometry_reads_the_signed_off_instances():
+    sizes = cv.geometry()
+    assert sizes["vss"] == {"width": 0.84, "length": 1.0, "fingers": 2}
