@@ -66,7 +66,7 @@ signed off by ``signoff run signoff/primitives.toml``, which ran DRC in Magic
 and in the KLayout deck, LVS with device sizes and extraction, the rows below
 on the extracted netlists at tt, ss at 3.0 V and 125 C and ff at 3.6 V and
 −40 C, and the three guard-ring faults. It ended in SIGNOFF PASS at commit
-fbfd32a.
+803d3d0, and the areas below are that run's figures.
 
 .. list-table:: Instances
    :header-rows: 1
@@ -132,20 +132,22 @@ so a transition of half the supply takes about 10 fF × 1.65 V / 2 µA, or
 
 The delay follows C · VDD / 2I, so with the current held it grows with the
 supply, and the ff corner at 3.6 V is the slowest of the three. These figures
-come from ``signoff sim signoff/primitives.toml stage`` at commit fbfd32a.
+come from ``signoff sim signoff/primitives.toml stage`` at commit 803d3d0.
 
-Two stages that shared one pair of bias diodes in an early form of the bench
-ran 27% faster (5.2 ns against 7.1 ns at tt), because each edge kicks the
+Two stages that share one pair of bias diodes fall 27% faster (5.22 ns
+against 7.11 ns at tt, figure ``fall_shared_ns``), because each edge kicks the
 high-impedance bias nodes through the starving devices' gate overlap. The
 five stages of the ring share ``pbias`` and ``nbias`` in the same way, so the
 bias core of the oscillator needs decoupling on both nets, and its benches
 must load the bias from the real diodes, not from ideal sources.
 
 A stopped stage with the enable pull, its starving devices off and its input
-at half the supply, holds its output at 100% of vdd (row ``stage_held``). A
-copy of the tt run with the plain stage in its place, run once and not kept,
-left the output at 1.39 V, 42% of vdd, which is the static crowbar hazard of
-review R2-3.
+at half the supply, holds its output at 100% of vdd (row ``stage_held``). The
+plain stage stopped the same way (figure ``held_plain_pct``) is left at 42% of
+vdd at tt and 44% at ff, 3.6 V, −40 C, which is the static crowbar hazard of
+review R2-3. At ss and 125 C leakage pulls it down to 0.7%. The two comparison
+figures are printed by the stage bench without a row, from
+``signoff sim signoff/primitives.toml stage`` at commit 803d3d0.
 
 MOS capacitor C–V
 -----------------
