@@ -9,14 +9,10 @@ from pathlib import Path
 from . import mos_capacitor, rules, starved_inverter
 from .guard_ring import enclose
 
-# parameters of each cell and their kinds
-CELLS = {
-    "starved_inverter": (starved_inverter.core,
-                         {"wn": float, "wp": float, "length": float, "starve_n": float,
-                          "starve_p": float, "enable_pull": bool}),
-    "mos_capacitor": (mos_capacitor.core,
-                      {"width": float, "length": float, "fingers": int, "well": str}),
-}
+# each generator module gives its core() and the kinds of its parameters
+GENERATORS = (starved_inverter, mos_capacitor)
+CELLS = {module.__name__.rsplit(".", 1)[1]: (module.core, module.PARAMETERS)
+         for module in GENERATORS}
 RINGS = ("ptap", "ntap")
 
 

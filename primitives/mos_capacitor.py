@@ -7,6 +7,7 @@ from .spice import Subcircuit
 
 TAP = snap(rule("licon.1") + 2 * rule("licon.7"))
 BAR = snap(rule("mcon.1") + 2 * rule("met1.5"))
+PARAMETERS = {"width": float, "length": float, "fingers": int, "well": str}
 
 
 def _strap(layout, x0, x1, yc):

@@ -12,6 +12,8 @@ from .spice import Subcircuit
 PITCH = 0.46                         # metal2 track pitch: via pad plus met2.2 and a little margin
 TAP = snap(rule("licon.1") + 2 * rule("licon.7"))
 PORTS = ["in", "out", "pbias", "nbias", "vdd", "vss"]
+PARAMETERS = {"wn": float, "wp": float, "length": float, "starve_n": float, "starve_p": float,
+              "enable_pull": bool}
 
 
 def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0, enable_pull=False):
