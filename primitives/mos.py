@@ -139,14 +139,20 @@ class MosRow:
         return sd, gates
 
 
-def stub(layout, terminal, y, via=True):
-    """Metal1 from a terminal's mcon to height y, with a via1 to metal2 centred there."""
+def stub(layout, terminal, y, via=True, short_end="top"):
+    """Metal1 from a terminal's mcon to height y, with a via1 to metal2 centred there.
+
+    A stub under the minimum length is lengthened at short_end ("top" or "bottom").
+    """
     half = STUB / 2
     x0, x1 = snap(terminal.x - half), snap(terminal.x + half)
     lo = min(snap(terminal.y0 - MCON_OVERLAP), snap(y - half))
     hi = max(snap(terminal.y1 + MCON_OVERLAP), snap(y + half))
     if hi - lo < 0.35:
-        hi = snap(lo + 0.35)
+        if short_end == "top":
+            hi = snap(lo + 0.35)
+        else:
+            lo = snap(hi - 0.35)
     layout.rect("metal1", x0, lo, x1, hi)
     if via:
         via1(layout, terminal.x, y)

@@ -61,6 +61,10 @@ _TABLE = [
     Rule(0.14, "met2.1", "metal2 width"),
     Rule(0.14, "met2.2", "metal2 spacing"),
     Rule(0.0676, "met2.6", "metal2 minimum area (um2)"),
+    # via2 and metal 3 (Magic draws via2 with its metal2 overlap)
+    Rule(0.28, "via2.1a", "via2 width with 2 * via2.4"),
+    Rule(0.30, "met3.1", "metal3 width"),
+    Rule(0.30, "met3.2", "metal3 spacing"),
     # wells
     Rule(0.84, "nwell.1", "N-well width"),
     Rule(1.27, "nwell.2a", "N-well spacing"),

@@ -1,0 +1,51 @@
+"""Transmission-gate master-slave D flip-flop with an active-high clear.
+
+The master is transparent while clk is low and the slave takes its output on the rising edge.
+Each latch is a NOR with clear, a feedback inverter and a transmission gate, so clear forces
+q low and qb high whatever the clock does.
+"""
+
+from .magic import Layout
+from .mos import MosRow, check_finger
+from .rows import Row, draw
+from .spice import Subcircuit
+
+PORTS = ["d", "clk", "clear", "q", "qb", "vdd", "vss"]
+PARAMETERS = {"wn": float, "wp": float, "length": float}
+
+# strips as (nodes, gate nets), each a diffusion shared by its neighbours
+NMOS = [
+    (["clkb", "vss", "master", "vss", "master_back", "master_in", "d"],
+     ["clk", "master_in", "clear", "master", "clk", "clkb"]),
+    (["master", "slave_in", "qb", "vss", "q", "vss"],
+     ["clk", "clkb", "q", "slave_in", "clear"]),
+]
+PMOS = [
+    (["clkb", "vdd", "master_series", "master", "slave_in", "qb", "vdd", "slave_series", "q"],
+     ["clk", "clear", "master_in", "clkb", "clk", "q", "clear", "slave_in"]),
+    (["vdd", "master_back", "master_in", "d"],
+     ["master", "clkb", "clk"]),
+]
+
+
+def core(name, wn=0.42, wp=0.84, length=0.5):
+    """The flip-flop without a guard ring; the n-well has its own tap."""
+    check_finger(wn, "flip-flop NMOS")
+    check_finger(wp, "flip-flop PMOS")
+    nrow = Row([MosRow("n", wn, nodes, [(g, length) for g in gates], bulk="vss",
+                       gate_side="below", prefix=f"N{i}_") for i, (nodes, gates) in enumerate(NMOS)])
+    prow = Row([MosRow("p", wp, nodes, [(g, length) for g in gates], bulk="vdd",
+                       gate_side="above", prefix=f"P{i}_") for i, (nodes, gates) in enumerate(PMOS)],
+               tap=True)
+    layout = Layout(name)
+    metal = draw(layout, [nrow, prow])
+    for net in PORTS:
+        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
+        direction = {"d": "input", "clk": "input", "clear": "input", "q": "output",
+                     "qb": "output"}.get(net, "inout")
+        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
+    subckt = Subcircuit(name, PORTS)
+    for row in (nrow, prow):
+        for d in row.devices():
+            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    return layout, subckt

@@ -1,0 +1,39 @@
+"""Static inverter for the restoring stage and the clock buffer."""
+
+from .magic import Layout
+from .mos import MosRow, check_finger
+from .rows import Row, draw
+from .spice import Subcircuit
+
+PORTS = ["in", "out", "vdd", "vss"]
+PARAMETERS = {"wn": float, "wp": float, "length": float, "fingers": int}
+
+
+def rows(wn, wp, length, fingers, prefix=""):
+    """NMOS and PMOS rows of the inverter, fingers sharing their sources."""
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    check_finger(wn, "inverter NMOS")
+    check_finger(wp, "inverter PMOS")
+    n_nodes = [("vss", "out")[i % 2] for i in range(fingers + 1)]
+    p_nodes = [("vdd", "out")[i % 2] for i in range(fingers + 1)]
+    gates = [("in", length)] * fingers
+    nrow = MosRow("n", wn, n_nodes, gates, bulk="vss", gate_side="below", prefix=prefix + "N")
+    prow = MosRow("p", wp, p_nodes, gates, bulk="vdd", gate_side="above", prefix=prefix + "P")
+    return [Row([nrow]), Row([prow], tap=True)]
+
+
+def core(name, wn=0.42, wp=0.84, length=0.5, fingers=1):
+    """The inverter without a guard ring; the n-well has its own tap."""
+    stack = rows(wn, wp, length, fingers)
+    layout = Layout(name)
+    metal = draw(layout, stack)
+    for net in PORTS:
+        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
+        direction = {"in": "input", "out": "output"}.get(net, "inout")
+        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
+    subckt = Subcircuit(name, PORTS)
+    for row in stack:
+        for d in row.devices():
+            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    return layout, subckt

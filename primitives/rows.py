@@ -1,0 +1,261 @@
+"""Stacked MOS rows wired on one metal2 track a net in each channel, joined across channels on metal3.
+
+Each row sends its gate contacts into the channel on its gate side and its sources and drains
+into the channel on the other side. A stub of metal1 runs from every terminal to its net's
+track. Where a stub from the row below and one from the row above share a column, the lower
+one's track must lie below the upper one's, and the tracks of a channel are ordered to meet
+that. A net with tracks in more than one channel gets a vertical metal3 joiner.
+"""
+
+from dataclasses import dataclass, field
+
+from .magic import Layout, snap
+from .mos import STUB, VIA_PAD, stub
+from .rules import rule
+
+PITCH = 0.46                                   # metal2 track pitch
+TAP = snap(rule("licon.1") + 2 * rule("licon.7"))
+VIA2 = rule("via2.1a")
+VIA2_PAD = snap(VIA2 + 2 * 0.045)              # metal2 along the track, via2.4a
+VIA2_M3 = snap(0.2 + 2 * 0.065)                # metal3 over via2, met3.4
+JOINER_PITCH = snap(VIA2_M3 + rule("met3.2"))
+REACH = snap(VIA_PAD / 2 + STUB / 2 + rule("met1.2"))   # columns closer than this collide
+SEGMENT_GAP = rule("diff/tap.15a")
+ROW_GAP = 0.3                                  # poly, diffusion and li of facing rows
+WELL_GAP = snap(rule("diff/tap.9") + rule("diff/tap.17"))
+
+
+class RoutingError(ValueError):
+    pass
+
+
+@dataclass
+class Row:
+    segments: list                 # MosRow strips from left to right
+    tap: bool = False              # n-well tap strip between a PMOS row and its source-drain channel
+    x: float = 0.0
+    y: float = 0.0
+    terminals: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if not self.segments:
+            raise ValueError("a row needs at least one MOS strip")
+        kinds = {s.kind for s in self.segments}
+        sides = {s.gate_side for s in self.segments}
+        if len(kinds) != 1 or len(sides) != 1:
+            raise ValueError("the strips of a row share their kind and gate side")
+        widths = {s.width for s in self.segments}
+        if len(widths) != 1:
+            raise ValueError("the strips of a row share their width")
+        self.kind, self.gate_side, self.width = kinds.pop(), sides.pop(), widths.pop()
+        if self.tap and self.kind != "p":
+            raise ValueError("only a PMOS row carries an n-well tap strip")
+
+    @property
+    def length(self):
+        return snap(sum(s.length for s in self.segments) + SEGMENT_GAP * (len(self.segments) - 1))
+
+    def extent(self, side):
+        """How far the row's shapes reach past its diffusion on one side."""
+        poly = self.segments[0].gate_reach if side == self.gate_side else rule("poly.8")
+        if side != self.gate_side and self.tap:
+            return max(poly, snap(rule("diff/tap.3") + TAP))
+        return poly
+
+    def devices(self):
+        return [d for s in self.segments for d in s.devices()]
+
+
+def _draw_row(layout, row, x, y):
+    """Paint the strips and the tap; returns the gate and source-drain terminals."""
+    sd_all, gate_all = [], []
+    for strip in row.segments:
+        sd, gates = strip.draw(layout, x, y)
+        sd_all += sd
+        gate_all += gates
+        x = snap(x + strip.length + SEGMENT_GAP)
+    if row.tap:
+        _tap(layout, row, sd_all, y)
+    return gate_all, sd_all
+
+
+def _tap(layout, row, sd, y):
+    """N-well tap beside the row, joined by li to the sources and drains on the bulk net."""
+    bulk = row.segments[0].bulk
+    columns = [t for t in sd if t.net == bulk]
+    if not columns:
+        raise RoutingError(f"row tap: no source or drain on the bulk net {bulk}")
+    gap = rule("diff/tap.3")
+    if row.gate_side == "above":
+        t1 = snap(y - gap)
+        t0 = snap(t1 - TAP)
+    else:
+        t0 = snap(y + row.width + gap)
+        t1 = snap(t0 + TAP)
+    layout.rect("mvnsd", row.x, t0, snap(row.x + row.length), t1)
+    tc, half = snap((t0 + t1) / 2), rule("licon.1") / 2
+    for t in columns:
+        layout.rect("mvnsc", snap(t.x - half), snap(tc - half), snap(t.x + half), snap(tc + half))
+        lo, hi = (snap(tc - half - rule("li.5")), y) if row.gate_side == "above" else \
+                 (snap(y + row.width), snap(tc + half + rule("li.5")))
+        layout.rect("locali", snap(t.x - half), lo, snap(t.x + half), hi)
+
+
+def _centre(t):
+    return snap((t.y0 + t.y1) / 2)
+
+
+def order_tracks(below, above):
+    """Nets of a channel from bottom to top.
+
+    below and above are (net, x) of the terminals whose stubs enter from each side. A column
+    shared by two nets puts the lower row's net first; a cycle cannot be routed.
+    """
+    nets = sorted({n for n, _ in below} | {n for n, _ in above})
+    after = {n: set() for n in nets}
+    for nb, xb in below:
+        for na, xa in above:
+            if nb != na and abs(xb - xa) < REACH - 1e-9:
+                after[nb].add(na)
+    weight = {n: (sum(1 for m, _ in above if m == n) - sum(1 for m, _ in below if m == n)) for n in nets}
+    order, ready = [], set(nets)
+    while ready:
+        free = [n for n in ready if not any(n in after[m] for m in ready)]
+        if not free:
+            raise RoutingError(f"stubs cross in a channel among nets {', '.join(sorted(ready))}")
+        pick = min(free, key=lambda n: (weight[n], n))
+        order.append(pick)
+        ready.remove(pick)
+    return order
+
+
+def _row_gap(lower, upper):
+    """Distance from the lower row's diffusion top to the upper row's diffusion bottom."""
+    gap = snap(lower.extent("above") + ROW_GAP + upper.extent("below"))
+    if lower.kind != upper.kind:
+        nrow, prow, p_side = (lower, upper, "below") if lower.kind == "n" else (upper, lower, "above")
+        p_reach = prow.extent(p_side) if (prow.tap and prow.gate_side != p_side) else 0.0
+        gap = max(gap, snap(WELL_GAP + p_reach))
+    return gap
+
+
+def draw(layout, rows):
+    """Place the rows bottom to top at x = 0 and wire every net; returns the net's metal."""
+    if not rows:
+        raise ValueError("no rows to draw")
+    kinds = [r.kind for r in rows]
+    p_index = [i for i, k in enumerate(kinds) if k == "p"]
+    if p_index and p_index != list(range(p_index[0], p_index[-1] + 1)):
+        raise ValueError("the PMOS rows must be neighbours, to share one n-well")
+    # terminals of each row drawn at the origin, to size the channels
+    probe = []
+    for row in rows:
+        scratch = Layout("probe")
+        probe.append(_draw_row(scratch, row, 0.0, 0.0))
+    # channel i lies below row i
+    entering = [([], []) for _ in range(len(rows) + 1)]   # (from below, from above)
+    for i, row in enumerate(rows):
+        gates, sd = probe[i]
+        low, high = (gates, sd) if row.gate_side == "below" else (sd, gates)
+        entering[i][1].extend(low)
+        entering[i + 1][0].extend(high)
+    orders = [order_tracks([(t.net, t.x) for t in b], [(t.net, t.x) for t in a])
+              for b, a in entering]
+    # row heights
+    for i, row in enumerate(rows):
+        if not i:
+            row.y = 0.0
+            continue
+        lower = rows[i - 1]
+        base = snap(lower.y + lower.width + _row_gap(lower, row))
+        below, above = entering[i]
+        lo = lower.y + (max(_centre(t) for t in below) if below else lower.width)
+        hi = min(_centre(t) for t in above) if above else 0.0
+        row.y = max(base, snap(lo + max(len(orders[i]) - 1, 0) * PITCH - hi))
+    # paint
+    terminals = []
+    for row in rows:
+        gates, sd = _draw_row(layout, row, row.x, row.y)
+        terminals.append((gates, sd))
+    entering = [([], []) for _ in range(len(rows) + 1)]
+    for i, row in enumerate(rows):
+        gates, sd = terminals[i]
+        low, high = (gates, sd) if row.gate_side == "below" else (sd, gates)
+        entering[i][1].extend(low)
+        entering[i + 1][0].extend(high)
+    tracks = {}                                   # net -> [(y, x0, x1)]
+    for i, (below, above) in enumerate(entering):
+        order = orders[i]
+        if not order:
+            continue
+        if below:
+            start = max(_centre(t) for t in below)
+            ys = {n: snap(start + k * PITCH) for k, n in enumerate(order)}
+        else:
+            start = min(_centre(t) for t in above)
+            ys = {n: snap(start - (len(order) - 1 - k) * PITCH) for k, n in enumerate(order)}
+        # short stubs grow away from the channel
+        for t in below:
+            stub(layout, t, ys[t.net], short_end="bottom")
+        for t in above:
+            stub(layout, t, ys[t.net], short_end="top")
+        for net in order:
+            xs = [t.x for t in below + above if t.net == net]
+            tracks.setdefault(net, []).append([ys[net], min(xs), max(xs)])
+    joiners = _joiners(tracks)
+    metal = {}
+    for net, spans in tracks.items():
+        boxes = []
+        for yc, x0, x1 in spans:
+            if net in joiners:
+                x0, x1 = min(x0, joiners[net]), max(x1, joiners[net])
+            half = max(VIA2_PAD, VIA_PAD) / 2
+            # as tall as the via pads, so that no pad leaves a notch
+            boxes.append(layout.rect("metal2", snap(x0 - half), snap(yc - VIA_PAD / 2),
+                                     snap(x1 + half), snap(yc + VIA_PAD / 2)))
+        metal[net] = {"tracks": boxes, "joiner": None}
+        if net in joiners:
+            metal[net]["joiner"] = _joiner(layout, joiners[net], [s[0] for s in spans])
+    _well(layout, rows)
+    return metal
+
+
+def _joiners(tracks):
+    """x of the metal3 joiner of each net with tracks in more than one channel."""
+    wanted = sorted((sum(x0 + x1 for _, x0, x1 in spans) / (2 * len(spans)), net)
+                    for net, spans in tracks.items() if len(spans) > 1)
+    out, last = {}, None
+    for x, net in wanted:
+        x = snap(x)
+        if last is not None and x < last + JOINER_PITCH:
+            x = snap(last + JOINER_PITCH)
+        out[net] = x
+        last = x
+    return out
+
+
+def _joiner(layout, x, ys):
+    half, m3 = VIA2 / 2, VIA2_M3 / 2
+    for yc in ys:
+        layout.rect("metal2", snap(x - VIA2_PAD / 2), snap(yc - half), snap(x + VIA2_PAD / 2),
+                    snap(yc + half))
+        layout.rect("via2", snap(x - half), snap(yc - half), snap(x + half), snap(yc + half))
+    return layout.rect("metal3", snap(x - m3), snap(min(ys) - m3), snap(x + m3), snap(max(ys) + m3))
+
+
+def _well(layout, rows):
+    """One n-well over the PMOS rows and their taps."""
+    prows = [r for r in rows if r.kind == "p"]
+    if not prows:
+        return
+    enclosure = rule("diff/tap.17")
+    x0 = min(r.x for r in prows)
+    x1 = max(r.x + r.length for r in prows)
+    lows, highs = [], []
+    for r in prows:
+        below = r.extent("below") if (r.tap and r.gate_side == "above") else 0.0
+        above = r.extent("above") if (r.tap and r.gate_side == "below") else 0.0
+        lows.append(r.y - below)
+        highs.append(r.y + r.width + above)
+    layout.rect("nwell", snap(x0 - enclosure), snap(min(lows) - enclosure),
+                snap(x1 + enclosure), snap(max(highs) + enclosure))
