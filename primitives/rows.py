@@ -19,6 +19,7 @@ VIA2 = rule("via2.1a")
 VIA2_PAD = snap(VIA2 + 2 * 0.045)              # metal2 along the track, via2.4a
 VIA2_M3 = snap(0.2 + 2 * 0.065)                # metal3 over via2, met3.4
 JOINER_PITCH = snap(VIA2_M3 + rule("met3.2"))
+TRACK_GAP = snap(max(VIA2_PAD, VIA_PAD) + rule("met2.2"))   # end to end on one level
 REACH = snap(VIA_PAD / 2 + STUB / 2 + rule("met1.2"))   # columns closer than this collide
 SEGMENT_GAP = rule("diff/tap.15a")
 ROW_GAP = 0.3                                  # poly, diffusion and li of facing rows
@@ -105,28 +106,34 @@ def _centre(t):
     return snap((t.y0 + t.y1) / 2)
 
 
-def order_tracks(below, above):
-    """Nets of a channel from bottom to top.
+def levels(below, above, spans):
+    """Level of each net's track in a channel, counted from the bottom, and the number of levels.
 
-    below and above are (net, x) of the terminals whose stubs enter from each side. A column
-    shared by two nets puts the lower row's net first; a cycle cannot be routed.
+    below and above are (net, x) of the terminals whose stubs enter from each side, and spans
+    gives each net's (x0, x1). A column shared by two nets puts the lower row's net on a lower
+    level, and nets whose spans leave room between them share a level. A cycle cannot be routed.
     """
     nets = sorted({n for n, _ in below} | {n for n, _ in above})
-    after = {n: set() for n in nets}
+    under = {n: set() for n in nets}
     for nb, xb in below:
         for na, xa in above:
             if nb != na and abs(xb - xa) < REACH - 1e-9:
-                after[nb].add(na)
-    weight = {n: (sum(1 for m, _ in above if m == n) - sum(1 for m, _ in below if m == n)) for n in nets}
-    order, ready = [], set(nets)
-    while ready:
-        free = [n for n in ready if not any(n in after[m] for m in ready)]
-        if not free:
-            raise RoutingError(f"stubs cross in a channel among nets {', '.join(sorted(ready))}")
-        pick = min(free, key=lambda n: (weight[n], n))
-        order.append(pick)
-        ready.remove(pick)
-    return order
+                under[na].add(nb)
+    weight = {n: sum(1 for m, _ in above if m == n) - sum(1 for m, _ in below if m == n)
+              for n in nets}
+    out, left = {}, set(nets)
+    while left:
+        ready = [n for n in left if not (under[n] & left)]
+        if not ready:
+            raise RoutingError(f"stubs cross in a channel among nets {', '.join(sorted(left))}")
+        level = len(set(out.values()))
+        end = None
+        for n in sorted(ready, key=lambda n: (weight[n] > 0, spans[n][0], n)):
+            if end is None or spans[n][0] >= end + TRACK_GAP - 1e-9:
+                out[n] = level
+                end = spans[n][1]
+        left -= {n for n in out if out[n] == level}
+    return out, len(set(out.values()))
 
 
 def _row_gap(lower, upper):
@@ -151,7 +158,7 @@ def draw(layout, rows):
     probe = []
     for row in rows:
         scratch = Layout("probe")
-        probe.append(_draw_row(scratch, row, 0.0, 0.0))
+        probe.append(_draw_row(scratch, row, row.x, 0.0))
     # channel i lies below row i
     entering = [([], []) for _ in range(len(rows) + 1)]   # (from below, from above)
     for i, row in enumerate(rows):
@@ -159,8 +166,19 @@ def draw(layout, rows):
         low, high = (gates, sd) if row.gate_side == "below" else (sd, gates)
         entering[i][1].extend(low)
         entering[i + 1][0].extend(high)
-    orders = [order_tracks([(t.net, t.x) for t in b], [(t.net, t.x) for t in a])
-              for b, a in entering]
+    spans = [{} for _ in entering]
+    for i, (below, above) in enumerate(entering):
+        for t in below + above:
+            x0, x1 = spans[i].get(t.net, (t.x, t.x))
+            spans[i][t.net] = (min(x0, t.x), max(x1, t.x))
+    joiners = _joiners(spans)
+    for net, x in joiners.items():
+        for channel in spans:
+            if net in channel:
+                x0, x1 = channel[net]
+                channel[net] = (min(x0, x), max(x1, x))
+    placed = [levels([(t.net, t.x) for t in b], [(t.net, t.x) for t in a], spans[i])
+              for i, (b, a) in enumerate(entering)]
     # row heights
     for i, row in enumerate(rows):
         if not i:
@@ -171,7 +189,7 @@ def draw(layout, rows):
         below, above = entering[i]
         lo = lower.y + (max(_centre(t) for t in below) if below else lower.width)
         hi = min(_centre(t) for t in above) if above else 0.0
-        row.y = max(base, snap(lo + max(len(orders[i]) - 1, 0) * PITCH - hi))
+        row.y = max(base, snap(lo + max(placed[i][1] - 1, 0) * PITCH - hi))
     # paint
     terminals = []
     for row in rows:
@@ -183,47 +201,42 @@ def draw(layout, rows):
         low, high = (gates, sd) if row.gate_side == "below" else (sd, gates)
         entering[i][1].extend(low)
         entering[i + 1][0].extend(high)
-    tracks = {}                                   # net -> [(y, x0, x1)]
+    metal = {}
+    half = max(VIA2_PAD, VIA_PAD) / 2
     for i, (below, above) in enumerate(entering):
-        order = orders[i]
-        if not order:
+        level, count = placed[i]
+        if not count:
             continue
         if below:
             start = max(_centre(t) for t in below)
-            ys = {n: snap(start + k * PITCH) for k, n in enumerate(order)}
         else:
-            start = min(_centre(t) for t in above)
-            ys = {n: snap(start - (len(order) - 1 - k) * PITCH) for k, n in enumerate(order)}
+            start = snap(min(_centre(t) for t in above) - (count - 1) * PITCH)
+        ys = {n: snap(start + k * PITCH) for n, k in level.items()}
         # short stubs grow away from the channel
         for t in below:
             stub(layout, t, ys[t.net], short_end="bottom")
         for t in above:
             stub(layout, t, ys[t.net], short_end="top")
-        for net in order:
-            xs = [t.x for t in below + above if t.net == net]
-            tracks.setdefault(net, []).append([ys[net], min(xs), max(xs)])
-    joiners = _joiners(tracks)
-    metal = {}
-    for net, spans in tracks.items():
-        boxes = []
-        for yc, x0, x1 in spans:
-            if net in joiners:
-                x0, x1 = min(x0, joiners[net]), max(x1, joiners[net])
-            half = max(VIA2_PAD, VIA_PAD) / 2
+        for net, (x0, x1) in sorted(spans[i].items()):
+            yc = ys[net]
             # as tall as the via pads, so that no pad leaves a notch
-            boxes.append(layout.rect("metal2", snap(x0 - half), snap(yc - VIA_PAD / 2),
-                                     snap(x1 + half), snap(yc + VIA_PAD / 2)))
-        metal[net] = {"tracks": boxes, "joiner": None}
-        if net in joiners:
-            metal[net]["joiner"] = _joiner(layout, joiners[net], [s[0] for s in spans])
+            box = layout.rect("metal2", snap(x0 - half), snap(yc - VIA_PAD / 2), snap(x1 + half),
+                              snap(yc + VIA_PAD / 2))
+            metal.setdefault(net, {"tracks": [], "joiner": None})["tracks"].append(box)
+    for net, x in joiners.items():
+        ys = [snap((b.y0 + b.y1) / 2) for b in metal[net]["tracks"]]
+        metal[net]["joiner"] = _joiner(layout, x, ys)
     _well(layout, rows)
     return metal
 
 
-def _joiners(tracks):
+def _joiners(spans):
     """x of the metal3 joiner of each net with tracks in more than one channel."""
-    wanted = sorted((sum(x0 + x1 for _, x0, x1 in spans) / (2 * len(spans)), net)
-                    for net, spans in tracks.items() if len(spans) > 1)
+    found = {}
+    for channel in spans:
+        for net, (x0, x1) in channel.items():
+            found.setdefault(net, []).append((x0 + x1) / 2)
+    wanted = sorted((sum(xs) / len(xs), net) for net, xs in found.items() if len(xs) > 1)
     out, last = {}, None
     for x, net in wanted:
         x = snap(x)

@@ -1,0 +1,33 @@
+* divide-by-two flip-flop at 50 MHz, clocked through the restoring inverter
+.param fin=50meg
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* ramps as slow as a starved stage's, inverted by the restoring inverter
+Vring ring 0 pulse(0 {vdd} 0 5n 5n {0.5/fin - 5n} {1/fin})
+Xrestore ring clk vdd vss inverter_restoring
+Vclear clear 0 pwl(0 {vdd} 60n {vdd} 60.5n 0)
+Xff qb clk clear q qb vdd vss flip_flop
+Xbuffer q clk_out vdd vss inverter_buffer
+Cload clk_out 0 70f
+
+.control
+set num_threads=1
+tran 0.05n 400n
+let half = v(vdd)[0] / 2
+meas tran cleared_v max v(q) from=10n to=60n
+meas tran in_first when v(clk)=$&half rise=10
+meas tran in_last when v(clk)=$&half rise=18
+meas tran out_first when v(q)=$&half rise=3
+meas tran out_last when v(q)=$&half rise=7
+meas tran out_fall when v(q)=$&half fall=3
+meas tran buffer_rise when v(clk_out)=$&half rise=3
+meas tran buffer_fall when v(clk_out)=$&half fall=4
+let divide_ratio = ((out_last - out_first) / 4) / ((in_last - in_first) / 8)
+let period = (out_last - out_first) / 4
+let duty_pct = (out_fall - out_first) / period * 100
+let clk_duty_pct = (buffer_fall - buffer_rise) / period * 100
+let cleared_pct = cleared_v / v(vdd)[0] * 100
+print divide_ratio duty_pct clk_duty_pct cleared_pct
+.endc
+.end
