@@ -30,6 +30,11 @@ Vmid mid 0 {vdd/2}
 Xheld mid out_held vdd 0 0 vdd vss starved_inverter_pull
 Cload_held out_held 0 {cload}
 
+* stopped with nbias pumped to vdd, as the PLL's charge pump may leave it (review R3-2)
+Vdd_forced vdd_forced 0 {vdd}
+Xforced mid out_forced vdd_forced vdd_forced 0 vdd_forced vss starved_inverter_pull
+Cload_forced out_forced 0 {cload}
+
 * for comparison only, printed without a row: the plain stage stopped the same way,
 * and two stages hung on one pair of diodes
 Xheld_plain mid out_held_plain vdd 0 vdd vss starved_inverter
@@ -52,6 +57,8 @@ meas tran fall_pull_s trig v(in) val=$&half rise=1 targ v(out_pull) val=$&half f
 meas tran rise_pull_s trig v(in) val=$&half fall=1 targ v(out_pull) val=$&half rise=1
 meas tran held_v find v(out_held) at=219n
 meas tran held_plain_v find v(out_held_plain) at=219n
+meas tran forced_v find v(out_forced) at=219n
+meas tran forced_i find i(vdd_forced) at=219n
 meas tran fall_shared_s trig v(in) val=$&half rise=1 targ v(out_shared_a) val=$&half fall=1
 let fall_ns = fall_s * 1e9
 let rise_ns = rise_s * 1e9
@@ -61,8 +68,11 @@ let fall_pull_ns = fall_pull_s * 1e9
 let rise_pull_ns = rise_pull_s * 1e9
 let held_pct = held_v / v(vdd)[0] * 100
 let held_plain_pct = held_plain_v / v(vdd)[0] * 100
+let held_forced_pct = forced_v / v(vdd)[0] * 100
+let held_forced_pa = -forced_i * 1e12
 let fall_shared_ns = fall_shared_s * 1e9
 print fall_ns rise_ns fall_dnw_ns rise_dnw_ns fall_pull_ns rise_pull_ns held_pct
+print held_forced_pct held_forced_pa
 print held_plain_pct fall_shared_ns
 .endc
 .end

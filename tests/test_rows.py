@@ -149,3 +149,14 @@ def test_flip_flop_sizes_match_its_tcl():
     paint, ports = read(layout.tcl())
     assert ports == flip_flop.PORTS
     assert gates(paint) == sorted([("n", 0.5, 0.6)] * 11 + [("p", 1.0, 0.6)] * 11)
+
+
+def test_pull_stage_breaks_its_pull_down_on_en():
+    from primitives import starved_inverter
+    _, subckt = starved_inverter.core("stage", enable_pull=True)
+    edges = _edges(subckt)
+    assert edges.count(("n", "en", ("nen", "nmid"))) == 2
+    assert edges.count(("n", "in", ("nen", "out"))) == 2
+    assert ("p", "en", ("out", "vdd")) in edges
+    _, plain = starved_inverter.core("stage")
+    assert not [e for e in _edges(plain) if e[1] == "en"]
