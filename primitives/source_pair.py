@@ -1,0 +1,54 @@
+"""Matched up and down current sources for the charge pump: a PMOS source and an NMOS sink."""
+
+from .magic import Layout
+from .mos import MosRow, check_finger, check_length
+from .rows import Row, draw
+from .spice import Subcircuit
+
+PORTS = ["up", "down", "pbias", "nbias", "vdd", "vss"]
+PARAMETERS = {"width": float, "length": float, "units": int}
+
+
+def nodes(rail, drain, units):
+    """Sources and drains of one strip, a dummy finger at each end.
+
+    The dummies' outer nodes are on the rail. With an odd number of units the right dummy
+    sits between the drain and the rail, switched off by its gate on the rail.
+    """
+    active = [(rail, drain)[i % 2] for i in range(units + 1)]
+    return [rail] + active + [rail]
+
+
+def strip(kind, width, length, units, prefix):
+    rail, drain, bias = ("vss", "down", "nbias") if kind == "n" else ("vdd", "up", "pbias")
+    gates = [(rail, length)] + [(bias, length)] * units + [(rail, length)]
+    return MosRow(kind, width, nodes(rail, drain, units), gates, bulk=rail,
+                  gate_side="below" if kind == "n" else "above", prefix=prefix)
+
+
+def rows(width, length, units, prefix=""):
+    """NMOS sink row below, PMOS source row above it with its n-well tap."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"units must be a whole number of at least 1, not {units!r}")
+    check_finger(width, "source pair")
+    check_length(length, "source pair")
+    nrow = strip("n", width, length, units, prefix + "N")
+    prow = strip("p", width, length, units, prefix + "P")
+    return [Row([nrow]), Row([prow], tap=True)]
+
+
+def core(name, width=0.84, length=1.0, units=2):
+    """The pair without a guard ring; the n-well has its own tap."""
+    stack = rows(width, length, units)
+    layout = Layout(name)
+    metal = draw(layout, stack)
+    for net in PORTS:
+        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
+        direction = {"pbias": "input", "nbias": "input", "up": "output",
+                     "down": "output"}.get(net, "inout")
+        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
+    subckt = Subcircuit(name, PORTS)
+    for row in stack:
+        for d in row.devices():
+            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    return layout, subckt
