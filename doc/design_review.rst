@@ -1,11 +1,12 @@
 Design review
 =============
 
-Two sets of findings were made against the plan in architecture.md before
-design work. Findings 1 to 7 come from the review recorded with the plan, one
-round by three readers, and R2-1 to R2-3 from a second reading of the plan
-(issue 7) in which nothing was simulated. A test or run marked planned does
-not exist yet.
+Three sets of findings were made against the plan in architecture.md.
+Findings 1 to 7 come from the review recorded with the plan, one round by
+three readers before design work. R2-1 to R2-3 come from a second reading of
+the plan (issue 7) in which nothing was simulated, and R3-1 and R3-2 from the
+review of the changed bias chain recorded with the plan. A test or run
+marked planned does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +134,29 @@ not exist yet.
      - Disabled supply-current bench entered from a running ring by ``en``
        falling, at ff, 3.6 V, 125 C and ss, 3.0 V, −40 C (planned, no row in
        the locked limits).
+   * - R3-1
+     - high
+     - The ``en`` switch was a PMOS between the ladder's bottom and VSS. With
+       its gate at 0 V it works as a source follower and holds the ladder's
+       bottom near 1.4 V, so a second threshold sits in the reference
+       current and the supply alone moves the clock by about ±20%.
+     - The switch is a wide PMOS between ``pref`` and the top of the
+       ladder, its gate on the inverted enable. Its width is part of the
+       design (4.2/0.5 µm dropped 6 to 29 mV over the corners).
+     - The ladder bench with the switch in place at ss and sf, −40 C,
+       3.0 V, printing the switch's drop beside the ladder's voltage
+       (planned with the bias core).
+   * - R3-2
+     - medium
+     - With ``en`` low and ``nbias`` held by the PLL's loop filter, S5's
+       starving NMOS fights the enable pull. At ``nbias`` = vdd the old pull
+       stage drew 67 µA and S5 fell to 0.59 V.
+     - The pull stage has a series NMOS on ``en`` in each pull-down branch,
+       so nothing can pull S5 down while ``en`` is low. ``en`` also opens
+       the ``pbias`` diode's feed and pulls ``pbias`` to vdd in the bias
+       core.
+     - The stage bench's rows ``stage_held_forced`` (S5 at 100% of vdd with
+       ``nbias`` at vdd) and ``stage_held_forced_current`` (15 to 115 pA),
+       and the fault ``series_enable_removed``, which fails
+       ``stage_held_forced`` (all exist). The bias core's ``en`` switches
+       and the disabled-current bench are planned.
