@@ -6,11 +6,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import flip_flop, inverter, mos_capacitor, rules, source_pair, starved_inverter
+from . import (flip_flop, inverter, mos_capacitor, resistor_ladder, rules, source_pair,
+               starved_inverter)
 from .guard_ring import enclose
 
 # each generator module gives its core() and the kinds of its parameters
-GENERATORS = (starved_inverter, mos_capacitor, inverter, flip_flop, source_pair)
+GENERATORS = (starved_inverter, mos_capacitor, inverter, flip_flop, source_pair, resistor_ladder)
 CELLS = {module.__name__.rsplit(".", 1)[1]: (module.core, module.PARAMETERS)
          for module in GENERATORS}
 RINGS = ("ptap", "ntap")

@@ -7,7 +7,8 @@ from .rules import GRID
 LAYERS = {
     "dnwell", "nwell", "pwell",
     "mvndiff", "mvpdiff", "mvnsd", "mvpsd", "mvndc", "mvpdc", "mvnsc", "mvpsc",
-    "poly", "pc", "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3",
+    "poly", "pc", "xhrpoly", "xpc",
+    "locali", "mcon", "metal1", "via1", "metal2", "via2", "metal3",
 }
 PORT_USES = {"signal", "power", "ground"}
 PORT_CLASSES = {"input", "output", "inout"}

@@ -31,6 +31,10 @@ _TABLE = [
     Rule(0.075, "poly.4", "poly to diffusion spacing"),
     Rule(0.25, "poly.7", "diffusion overhang of gate"),
     Rule(0.13, "poly.8", "poly overhang of gate"),
+    # P+ poly resistor (xhrpoly) and its contact (xpc)
+    Rule(0.35, "P+ poly.1a", "P+ poly resistor width"),
+    Rule(0.48, "poly.9", "poly resistor to diffusion spacing"),
+    Rule(2.16, "licon.1c + li.5", "poly resistor contact length along the resistor"),
     # local interconnect contacts
     Rule(0.17, "licon.1", "contact width"),
     Rule(0.17, "licon.2", "contact spacing"),

@@ -52,5 +52,5 @@ class Subcircuit:
 
 def _num(v):
     if isinstance(v, float):
-        return f"{v:.4g}"
+        return f"{v:.6g}"
     return str(v)

@@ -52,3 +52,19 @@ def gates(paint):
                         raise TclError(f"poly {p} ends inside diffusion {d}")
                     out.append((kind, round(y1 - y0, 3), round(x1 - x0, 3)))
     return sorted(out)
+
+
+def port_boxes(text):
+    """Layer and box of each port, by name."""
+    out, box, label = {}, None, None
+    for line in text.splitlines():
+        match = BOX.match(line)
+        if match:
+            box = tuple(float(v) for v in match.groups())
+        elif line.startswith("label "):
+            label = (line.split()[1], line.split()[3], box)
+        elif line.startswith("port make "):
+            if label is None or label[2] is None:
+                raise TclError(f"port without a labelled box: {line!r}")
+            out[label[0]] = (label[1], label[2])
+    return out

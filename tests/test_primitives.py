@@ -17,6 +17,9 @@ from primitives.mos import MosRow, SizeError  # noqa: E402
 from primitives.spice import Subcircuit  # noqa: E402
 
 INSTANCES = tomllib.loads((ROOT / "primitives" / "instances.toml").read_text())
+# the ladder has no transistors and its own read-back in test_ladder.py
+MOS_INSTANCES = sorted(name for name, table in INSTANCES.items()
+                       if table["cell"] != "resistor_ladder")
 KIND = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p"}
 
 
@@ -27,7 +30,7 @@ def spice_gates(subckt):
 
 # schematic against layout
 
-@pytest.mark.parametrize("name", sorted(INSTANCES))
+@pytest.mark.parametrize("name", MOS_INSTANCES)
 def test_instance_ports_and_sizes_match_the_tcl(name):
     layout, subckt = build.build_instance(name, INSTANCES[name])
     _, top_ports = read(layout.tcl())
