@@ -6,12 +6,13 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import (flip_flop, inverter, mos_capacitor, resistor_ladder, rules, source_pair,
-               starved_inverter)
+from . import (current_mirror, flip_flop, inverter, mos_capacitor, resistor_ladder, rules,
+               source_pair, starved_inverter, trim_bank)
 from .guard_ring import enclose
 
 # each generator module gives its core() and the kinds of its parameters
-GENERATORS = (starved_inverter, mos_capacitor, inverter, flip_flop, source_pair, resistor_ladder)
+GENERATORS = (starved_inverter, mos_capacitor, inverter, flip_flop, source_pair, resistor_ladder,
+              current_mirror, trim_bank)
 CELLS = {module.__name__.rsplit(".", 1)[1]: (module.core, module.PARAMETERS)
          for module in GENERATORS}
 RINGS = ("ptap", "ntap")
@@ -34,6 +35,15 @@ def _value(instance, key, kind, table):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise InstanceError(f"instance {instance}: {key} must be a whole number, not {value!r}")
         return value
+    if kind is list:
+        if not isinstance(value, list) or not value:
+            raise InstanceError(f"instance {instance}: {key} must be a list of whole numbers "
+                                f"such as [2, 2], not {value!r}")
+        for item in value:
+            if isinstance(item, bool) or not isinstance(item, int) or item < 1:
+                raise InstanceError(f"instance {instance}: {key} holds {item!r}, but each entry "
+                                    "must be a whole number of at least 1")
+        return list(value)
     if kind is bool:
         if not isinstance(value, bool):
             raise InstanceError(f"instance {instance}: {key} must be true or false, not {value!r}")

@@ -12,6 +12,9 @@ TAP_OVERLAP = rule("licon.7")
 TAP = snap(CONTACT + 2 * TAP_OVERLAP)           # ring diffusion width
 METAL = snap(rule("mcon.1") + 2 * rule("met1.5"))
 MARGIN = 0.45       # core to ring: covers diff/tap.20 from a P-diffusion 0.33 inside its n-well
+HVI_GROWTH = 0.185  # Magic's GDS output grows the HVI marker this far past MV diffusion and taps
+HVI_MERGE = 0.69    # and closes gaps narrower than this
+MV_LAYERS = ["mvndiff", "mvpdiff", "mvnsd", "mvpsd"]
 
 
 @dataclass
@@ -87,11 +90,35 @@ def _tie(layout, b, ring_metal_x, layer):
         via1(layout, snap((ring_metal_x[0] + ring_metal_x[1]) / 2), yc)
 
 
+def _hvi_clear(core_layout, inner):
+    """Ring box whose HVI merges with the core's on every side or clears it on every side.
+
+    Magic's GDS grows HVI past thick-oxide diffusion and closes gaps under 0.69 um. Where the
+    ring's HVI merged with the core's on one side and not on the next, the corner left a
+    sliver that KLayout's hvi.2a flags, so then every side is moved out to hvi.5.
+    """
+    try:
+        diffusion = core_layout.bbox(MV_LAYERS).grow(HVI_GROWTH)
+    except ValueError:
+        return inner        # no thick-oxide device, as in the resistor ladder
+    try:
+        core = diffusion.union(core_layout.bbox(["nwell"]))
+    except ValueError:
+        core = diffusion
+    ring = inner.grow(-HVI_GROWTH)
+    gaps = [core.x0 - ring.x0, core.y0 - ring.y0, ring.x1 - core.x1, ring.y1 - core.y1]
+    if all(g < HVI_MERGE for g in gaps):
+        return inner
+    return inner.union(core.grow(snap(rule("hvi.5") + HVI_GROWTH + 0.01)))
+
+
 def enclose(name, core_layout, core_subckt, kind="ptap", dnw=False):
     """Stand-alone instance: the core placed inside its own guard ring, ports in the top cell."""
     layout = Layout(name)
     layout.place(core_layout, 0.0, 0.0, "core")
     inner = core_layout.bbox().grow(MARGIN)
+    if kind == "ptap":
+        inner = _hvi_clear(core_layout, inner)
     try:
         wells = core_layout.bbox(["nwell"])
     except ValueError:

@@ -217,6 +217,8 @@ def draw(layout, rows):
             stub(layout, t, ys[t.net], short_end="bottom")
         for t in above:
             stub(layout, t, ys[t.net], short_end="top")
+        for net in level:
+            _bridge(layout, sorted(t.x for t in below + above if t.net == net), ys[net])
         for net, (x0, x1) in sorted(spans[i].items()):
             yc = ys[net]
             # as tall as the via pads, so that no pad leaves a notch
@@ -228,6 +230,19 @@ def draw(layout, rows):
         metal[net]["joiner"] = _joiner(layout, x, ys)
     _well(layout, rows)
     return metal
+
+
+def _bridge(layout, xs, y):
+    """Metal1 across the gap between a net's via pads that stand closer than met1.2.
+
+    Gates of a short-channel row and the sources and drains of the row below can meet one
+    track at columns under REACH apart, which leaves a notch in the net's own metal1.
+    """
+    half = VIA_PAD / 2
+    for a, b in zip(xs, xs[1:]):
+        gap = b - a - VIA_PAD
+        if 1e-9 < gap < rule("met1.2") - 1e-9:
+            layout.rect("metal1", snap(a + half), snap(y - half), snap(b - half), snap(y + half))
 
 
 def _joiners(spans):

@@ -1,0 +1,39 @@
+"""Ratioed current mirror of unit fingers in one strip, with dummies at both ends."""
+
+from .magic import Layout
+from .mos import check_finger, check_length
+from .rows import Row, draw
+from .spice import Subcircuit
+from .units import add_devices, arrange, counts, strip
+
+PARAMETERS = {"kind": str, "width": float, "length": float, "ratios": list}
+RAILS = {"n": "vss", "p": "vdd"}
+
+
+def core(name, kind="n", width=0.42, length=1.0, ratios=(2, 2)):
+    """The mirror without a guard ring; a PMOS mirror has its own n-well tap.
+
+    ratios[0] units form the diode `in`, the others the outputs out1, out2 and on. The unit
+    pairs are ordered symmetrically about the strip's middle.
+    """
+    if kind not in RAILS:
+        raise ValueError(f"mirror kind must be 'n' or 'p', not {kind!r}")
+    ratios = counts(ratios, "mirror ratios")
+    if len(ratios) < 2:
+        raise ValueError(f"mirror ratios {ratios} need the input and at least one output")
+    check_finger(width, "mirror unit")
+    check_length(length, "mirror unit")
+    rail = RAILS[kind]
+    outputs = [f"out{i}" for i in range(1, len(ratios))]
+    slots = arrange(list(zip(["in"] + outputs, ratios)))
+    stack = [Row([strip(kind, width, length, slots, "in", rail, "M")], tap=kind == "p")]
+    layout = Layout(name)
+    metal = draw(layout, stack)
+    ports = ["in"] + outputs + [rail]
+    for net in ports:
+        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
+        direction = "inout" if net == rail else ("input" if net == "in" else "output")
+        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
+    subckt = Subcircuit(name, ports)
+    add_devices(subckt, stack, [rail])
+    return layout, subckt
