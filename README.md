@@ -41,10 +41,10 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Path | Contents |
 |---|---|
-| `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer, one generator per cell, `instances.toml` (the stand-alone instances) |
-| `benches/` | ngspice decks of the primitives and the C–V bench |
+| `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances) |
+| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder) and the C–V study |
 | `signoff/` | sign-off configurations, the locked limits, the pending list |
 | `doc/` | design notes (`design.rst`) and the design review table (`design_review.rst`) |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, and `faults/` with the planted faults' patches |
 
 Nothing under `build/` is committed.
