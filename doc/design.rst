@@ -599,7 +599,9 @@ under ``build/cv/`` and the summary to ``build/cv/summary.txt`` and
 Run times
 ---------
 
-On this machine's 8 cores, ``signoff run signoff/primitives.toml`` took 17 s
-with its three fault runs and ``signoff run signoff/oscillator.toml`` under
-1 s, at commit fbfd32a. ``.ci/run`` on a clean clone with an empty HOME, held
-to two cores with ``taskset -c 0,1``, took 40 s in all at the same commit.
+At commit 4ea7ef0 (the code of the last design-note commit),
+``signoff run signoff/primitives.toml`` took 20 s on this machine's 8 cores
+and 60 s held to two cores with ``taskset -c 0,1``, with its 21 instances,
+its 27 rows and 30 mismatch samples, and its five fault runs.
+``.ci/run`` on a clean clone with an empty HOME, held to two cores, took 75 s
+in all, against the 60 minutes that CI allows.
