@@ -599,9 +599,9 @@ under ``build/cv/`` and the summary to ``build/cv/summary.txt`` and
 Run times
 ---------
 
-At commit 4ea7ef0 (the code of the last design-note commit),
-``signoff run signoff/primitives.toml`` took 20 s on this machine's 8 cores
+At commit 4ea7ef0, ``signoff run signoff/primitives.toml`` took 20 s on this machine's 8 cores
 and 60 s held to two cores with ``taskset -c 0,1``, with its 21 instances,
 its 27 rows and 30 mismatch samples, and its five fault runs.
-``.ci/run`` on a clean clone with an empty HOME, held to two cores, took 75 s
-in all, against the 60 minutes that CI allows.
+``.ci/run`` on a clean clone of commit 299b8a8, whose code is the same, with
+an empty HOME and held to two cores, took 75 s in all, against the 60 minutes
+that CI allows.

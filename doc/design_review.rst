@@ -26,10 +26,11 @@ marked planned does not exist yet.
      - The ladder is res_high_po, and xhigh_po is not used where the
        frequency depends on it. The hand model carries the kit's
        coefficients.
-     - benches/ladder_tc.py prints R beside the hand value (exists, figures
-       in R2-1). A ladder bench that fails on a flat resistor, the hand-model
-       test at −40 and 125 C and the schematic spread bench at all five
-       corners are planned.
+     - The ladder bench ``benches/ladder.py`` prints R at −40, 27 and
+       125 C beside the hand value, and its ratio row fails the fault
+       ``ladder_xhigh_po``, a ladder in xhigh_po that ngspice keeps flat
+       (both exist). The hand-model test at −40 and 125 C and the schematic
+       spread bench at all five corners are planned.
    * - 2
      - high
      - A budget of N·C·VDD·f alone misses the crowbar current of each starved
@@ -81,8 +82,9 @@ marked planned does not exist yet.
      - Trim switches go on the PMOS side where the bank allows. The noise
        bench fails on a negative or nan contribution and compares its
        trnoise sizes with a hand figure for 4kT/R and the mirrors.
-     - Noise bench self-check and its hand comparison for the stretch rows
-       (planned).
+     - The trim bank's switches are PMOS, with active-low trim inputs
+       (exists). The noise bench self-check and its hand comparison for the
+       stretch rows are planned.
    * - 7
      - medium
      - The 2-core CI budget closes only at about 4.4 s per µs of extracted
