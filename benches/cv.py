@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from primitives import build, mos_capacitor  # noqa: E402
 
+import batch  # noqa: E402
+
 DECK = Path(__file__).with_name("cv.sp")
 INSTANCES = ROOT / "primitives" / "instances.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -134,17 +136,10 @@ def run_corner(corner, run_dir, sizes):
     folder.mkdir(parents=True)
     (folder / "cap.spice").write_text(subcircuits(sizes))
     (folder / "cv.sp").write_text(deck(corner))
-    log = folder / "ngspice.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with log.open("w") as out:
-            result = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
-                                    timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise CvError(f"{corner}: ngspice did not run: {error}") from None
-    if result.returncode != 0:
-        raise CvError(f"{corner}: ngspice exited with {result.returncode}, see {log}")
+        log = batch.run(folder, "cv.sp", TIMEOUT)
+    except batch.NgspiceError as error:
+        raise CvError(f"{corner}: {error}") from None
     try:
         check_log(log.read_text())
         return parse_cv(folder / "cv.dat")

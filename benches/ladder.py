@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -12,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from primitives import build  # noqa: E402
+
+import batch  # noqa: E402
 
 INSTANCES = ROOT / "primitives" / "instances.toml"
 CELL = "resistor_ladder"
@@ -167,17 +168,10 @@ def simulate(text, folder):
     """Runs a deck with ngspice in folder and returns its log."""
     folder = Path(folder)
     (folder / "ladder.sp").write_text(text)
-    log = folder / "ladder.log"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with log.open("w") as out:
-            done = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
-                                  timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise LadderError(f"ngspice did not run: {error}") from None
-    if done.returncode != 0:
-        raise LadderError(f"ngspice exited with {done.returncode}, see {log}")
+        log = batch.run(folder, "ladder.sp", TIMEOUT)
+    except batch.NgspiceError as error:
+        raise LadderError(str(error)) from None
     return log.read_text()
 
 

@@ -418,7 +418,7 @@ the cell's unit size, each fed with 1 µA, and holds up and down at half the
 supply. By the mirror ratio each side carries 2.000 µA. The output
 conductance of one unit (1.51 %/V NMOS and 4.03 %/V PMOS, from a one-device
 ngspice deck) with the outputs at 1.65 V against the diodes' 1.009 and
-1.275 V raises this to 2.019 µA down and 2.030 µA up by hand, a mismatch of
+1.275 V raises this to 2.019 µA down and 2.030 µA up in the first-order estimate, a mismatch of
 0.53%, where the bench gives 2.026 µA, 2.035 µA and 0.45% at tt.
 
 .. list-table:: Source pair on the extracted netlists

@@ -2,7 +2,7 @@
 
 from .magic import Layout
 from .mos import check_finger, check_length
-from .rows import Row, draw
+from .rows import Row, draw, label_ports
 from .spice import Subcircuit
 from .units import add_devices, arrange, counts, strip
 
@@ -30,10 +30,7 @@ def core(name, kind="n", width=0.42, length=1.0, ratios=(2, 2)):
     layout = Layout(name)
     metal = draw(layout, stack)
     ports = ["in"] + outputs + [rail]
-    for net in ports:
-        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
-        direction = "inout" if net == rail else ("input" if net == "in" else "output")
-        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
+    label_ports(layout, metal, ports, {"in": "input", **{net: "output" for net in outputs}})
     subckt = Subcircuit(name, ports)
     add_devices(subckt, stack, [rail])
     return layout, subckt

@@ -7,11 +7,11 @@ q low and qb high whatever the clock does.
 
 from .magic import Layout
 from .mos import MosRow, check_finger
-from .rows import Row, draw
-from .spice import Subcircuit
+from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["d", "clk", "clear", "q", "qb", "vdd", "vss"]
 PARAMETERS = {"wn": float, "wp": float, "length": float}
+DIRECTIONS = {"d": "input", "clk": "input", "clear": "input", "q": "output", "qb": "output"}
 
 # strips as (nodes, gate nets), each a diffusion shared by its neighbours
 NMOS = [
@@ -39,13 +39,6 @@ def core(name, wn=0.42, wp=0.84, length=0.5):
                tap=True)
     layout = Layout(name)
     metal = draw(layout, [nrow, prow])
-    for net in PORTS:
-        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
-        direction = {"d": "input", "clk": "input", "clear": "input", "q": "output",
-                     "qb": "output"}.get(net, "inout")
-        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
-    subckt = Subcircuit(name, PORTS)
-    for row in (nrow, prow):
-        for d in row.devices():
-            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    label_ports(layout, metal, PORTS, DIRECTIONS)
+    subckt = subcircuit(name, PORTS, [nrow, prow])
     return layout, subckt

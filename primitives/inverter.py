@@ -2,8 +2,7 @@
 
 from .magic import Layout
 from .mos import MosRow, check_finger
-from .rows import Row, draw
-from .spice import Subcircuit
+from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["in", "out", "vdd", "vss"]
 PARAMETERS = {"wn": float, "wp": float, "length": float, "fingers": int}
@@ -28,12 +27,6 @@ def core(name, wn=0.42, wp=0.84, length=0.5, fingers=1):
     stack = rows(wn, wp, length, fingers)
     layout = Layout(name)
     metal = draw(layout, stack)
-    for net in PORTS:
-        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
-        direction = {"in": "input", "out": "output"}.get(net, "inout")
-        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
-    subckt = Subcircuit(name, PORTS)
-    for row in stack:
-        for d in row.devices():
-            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    label_ports(layout, metal, PORTS, {"in": "input", "out": "output"})
+    subckt = subcircuit(name, PORTS, stack)
     return layout, subckt

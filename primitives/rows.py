@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from .magic import Layout, snap
 from .mos import STUB, VIA_PAD, stub
 from .rules import rule
+from .spice import Subcircuit
 
 PITCH = 0.46                                   # metal2 track pitch
 TAP = snap(rule("licon.1") + 2 * rule("licon.7"))
@@ -287,3 +288,19 @@ def _well(layout, rows):
         highs.append(r.y + r.width + above)
     layout.rect("nwell", snap(x0 - enclosure), snap(min(lows) - enclosure),
                 snap(x1 + enclosure), snap(max(highs) + enclosure))
+
+
+def label_ports(layout, metal, names, directions):
+    """Port on each net's first metal2 track; supplies by name, others as given or inout."""
+    for net in names:
+        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
+        layout.port(net, "metal2", metal[net]["tracks"][0], use, directions.get(net, "inout"))
+
+
+def subcircuit(name, ports, stack):
+    """Every device of the rows, drain, gate, source and bulk as drawn."""
+    subckt = Subcircuit(name, ports)
+    for row in stack:
+        for d in row.devices():
+            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    return subckt

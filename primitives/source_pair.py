@@ -2,8 +2,7 @@
 
 from .magic import Layout
 from .mos import MosRow, check_finger, check_length
-from .rows import Row, draw
-from .spice import Subcircuit
+from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["up", "down", "pbias", "nbias", "vdd", "vss"]
 PARAMETERS = {"width": float, "length": float, "units": int}
@@ -42,13 +41,6 @@ def core(name, width=0.84, length=1.0, units=2):
     stack = rows(width, length, units)
     layout = Layout(name)
     metal = draw(layout, stack)
-    for net in PORTS:
-        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
-        direction = {"pbias": "input", "nbias": "input", "up": "output",
-                     "down": "output"}.get(net, "inout")
-        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
-    subckt = Subcircuit(name, PORTS)
-    for row in stack:
-        for d in row.devices():
-            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    label_ports(layout, metal, PORTS, {"pbias": "input", "nbias": "input", "up": "output", "down": "output"})
+    subckt = subcircuit(name, PORTS, stack)
     return layout, subckt

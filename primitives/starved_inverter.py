@@ -6,8 +6,7 @@ rail when the ring is stopped (review R2-3).
 
 from .magic import Layout
 from .mos import MosRow, check_finger
-from .rows import Row, draw
-from .spice import Subcircuit
+from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["in", "out", "pbias", "nbias", "vdd", "vss"]
 PARAMETERS = {"wn": float, "wp": float, "length": float, "starve_n": float, "starve_p": float,
@@ -37,12 +36,6 @@ def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0, enable_
     layout = Layout(name)
     metal = draw(layout, stack)
     ports = PORTS[:4] + (["en"] if enable_pull else []) + PORTS[4:]
-    for net in ports:
-        use = {"vdd": "power", "vss": "ground"}.get(net, "signal")
-        direction = {"in": "input", "out": "output"}.get(net, "inout")
-        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
-    subckt = Subcircuit(name, ports)
-    for row in (nrow, prow):
-        for d in row.devices():
-            subckt.device(d.name, d.model, [d.drain, d.gate, d.source, d.bulk], w=d.width, l=d.length)
+    label_ports(layout, metal, ports, {"in": "input", "out": "output"})
+    subckt = subcircuit(name, ports, stack)
     return layout, subckt

@@ -2,7 +2,7 @@
 
 from .magic import Layout
 from .mos import MosRow, check_finger, check_length
-from .rows import Row, RoutingError, draw
+from .rows import Row, RoutingError, draw, label_ports
 from .spice import Subcircuit
 from .units import add_devices, arrange, fold, strip
 
@@ -53,10 +53,7 @@ def core(name, width=0.42, length=4.0, base=16, reference=16, switch_width=0.84,
         # under about 0.57 um a gate column reaches the source-drain column of the row below
         raise RoutingError(f"trim bank: {error}; a longer unit or another units_per_row "
                            "routes") from error
-    for net in PORTS:
-        use = "power" if net == "vdd" else "signal"
-        direction = {"out": "output", "vdd": "inout"}.get(net, "input")
-        layout.port(net, "metal2", metal[net]["tracks"][0], use, direction)
+    label_ports(layout, metal, PORTS, dict.fromkeys(PORTS, "input") | {"out": "output", "vdd": "inout"})
     subckt = Subcircuit(name, PORTS)
     add_devices(subckt, stack, ["vdd"] + [f"group{k}" for k in range(BITS)])
     return layout, subckt
