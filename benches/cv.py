@@ -55,18 +55,15 @@ def hand_capacitance(width, length, fingers):
 
 def geometry(instances=INSTANCES):
     """Width, length and fingers of the signed-off capacitor instances, by well."""
-    table = tomllib.loads(Path(instances).read_text())
     out = {}
     for well in WELLS:
         name = f"mos_capacitor_{well}"
-        if name not in table:
-            raise CvError(f"{instances}: no instance {name}")
         try:
-            cell, _, _, params = build.parameters(name, table[name])
+            params = build.read_instance(instances, name, "mos_capacitor")
         except build.InstanceError as error:
             raise CvError(str(error)) from None
-        if cell != "mos_capacitor" or params["well"] != well:
-            raise CvError(f"{instances}: {name} is not a mos_capacitor with its well at {well}")
+        if params["well"] != well:
+            raise CvError(f"{instances}: {name} has its well at {params['well']}, not at {well}")
         out[well] = {key: params[key] for key in ("width", "length", "fingers")}
     return out
 

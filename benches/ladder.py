@@ -67,15 +67,10 @@ class Geometry:
 
 def geometry(instances=INSTANCES, cell=CELL):
     """Width, segment length and count of the signed-off ladder instance."""
-    table = tomllib.loads(Path(instances).read_text())
-    if cell not in table:
-        raise LadderError(f"{instances}: no instance {cell}")
     try:
-        kind, _, _, params = build.parameters(cell, table[cell])
+        params = build.read_instance(instances, cell, "resistor_ladder")
     except build.InstanceError as error:
         raise LadderError(str(error)) from None
-    if kind != "resistor_ladder":
-        raise LadderError(f"{instances}: {cell} is a {kind}, not a resistor_ladder")
     return Geometry(params["width"], params["segment_length"], params["segments"])
 
 

@@ -71,6 +71,17 @@ def parameters(name, table):
     return cell, ring, deep_nwell, params
 
 
+def read_instance(path, name, cell):
+    """Checked parameters of one instance in an instances file; it must be of the given cell."""
+    table = tomllib.loads(Path(path).read_text())
+    if name not in table:
+        raise InstanceError(f"{path}: no instance {name}")
+    kind, _, _, params = parameters(name, table[name])
+    if kind != cell:
+        raise InstanceError(f"{path}: {name} is of cell {kind}, not {cell}")
+    return params
+
+
 def build_instance(name, table):
     """Layout and subcircuit of one stand-alone instance from its table of parameters."""
     cell, ring, deep_nwell, params = parameters(name, table)

@@ -111,3 +111,11 @@ def test_cv_geometry_refuses_a_garbled_instance(tmp_path):
 def test_cv_geometry_reads_the_signed_off_instances():
     sizes = cv.geometry()
     assert sizes["vss"] == {"width": 0.84, "length": 1.0, "fingers": 2}
+
+
+def test_cv_geometry_refuses_a_capacitor_with_the_other_well(tmp_path):
+    swapped = tmp_path / "instances.toml"
+    swapped.write_text('[mos_capacitor_vdd]\ncell = "mos_capacitor"\nring = "ntap"\n'
+                       'deep_nwell = false\nwidth = 0.84\nlength = 1.0\nfingers = 2\nwell = "vss"\n')
+    with pytest.raises(cv.CvError, match="not at vdd"):
+        cv.geometry(swapped)

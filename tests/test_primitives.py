@@ -185,3 +185,12 @@ def test_build_writes_every_instance(tmp_path):
     for name in INSTANCES:
         assert (tmp_path / "spice" / f"{name}.spice").read_text().count(f".subckt {name} ") == 1
         assert f"source {name}.tcl" in (tmp_path / "mag" / "build.tcl").read_text()
+
+
+def test_read_instance_refuses_a_missing_name_and_another_cell():
+    path = ROOT / "primitives" / "instances.toml"
+    assert build.read_instance(path, "inverter_buffer", "inverter")["fingers"] == 2
+    with pytest.raises(build.InstanceError, match="no instance"):
+        build.read_instance(path, "inverter_none", "inverter")
+    with pytest.raises(build.InstanceError, match="is of cell inverter, not flip_flop"):
+        build.read_instance(path, "inverter_buffer", "flip_flop")
