@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .magic import Box, snap, snap_up
+from .magic import snap, snap_up
 from .rules import rule
 
 MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -139,7 +139,7 @@ class MosRow:
         return sd, gates
 
 
-def stub(layout, terminal, y, via=True, short_end="top"):
+def stub(layout, terminal, y, short_end="top"):
     """Metal1 from a terminal's mcon to height y, with a via1 to metal2 centred there.
 
     A stub under the minimum length is lengthened at short_end ("top" or "bottom").
@@ -154,8 +154,7 @@ def stub(layout, terminal, y, via=True, short_end="top"):
         else:
             lo = snap(hi - 0.35)
     layout.rect("metal1", x0, lo, x1, hi)
-    if via:
-        via1(layout, terminal.x, y)
+    via1(layout, terminal.x, y)
 
 
 def via1(layout, x, y):
@@ -165,8 +164,3 @@ def via1(layout, x, y):
         layout.rect(layer, snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad))
     layout.rect("via1", snap(x - half), snap(y - half), snap(x + half), snap(y + half))
 
-
-def track(layout, y, x0, x1):
-    """Metal2 track of via width centred at height y."""
-    half = STUB / 2
-    return layout.rect("metal2", snap(x0), snap(y - half), snap(x1), snap(y + half))

@@ -1,6 +1,6 @@
 """PMOS MOS capacitor: gate on one plate, source, drain and n-well tied to vdd or vss."""
 
-from .magic import Box, Layout, snap
+from .magic import Layout, snap
 from .mos import CONTACT, MosRow
 from .rules import rule
 from .spice import Subcircuit
