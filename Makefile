@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all layouts schematic cosim signoff test cv model gate divider clean
+.PHONY: all layouts schematic cosim trim-table signoff test mc cv model gate divider clean
 
 all: signoff
 
@@ -29,12 +29,31 @@ build/cosim/trim_register.so: rtl/trim_register.v
 		|| (tail -20 vlnggen.log; exit 1)
 	@test -f $@ || (tail -20 build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1)
 
-signoff: layouts
+# The table is searched afresh on every build, and signoff holds the committed one to it.
+# python3 -m oscillator.trim_table --out oscillator/trim_table.spice renews the committed table.
+trim-table: build/trim_table/trim_table.spice
+
+build/trim_table/trim_table.spice: build/spice/ring_oscillator.spice benches/search.sp \
+		$(wildcard signoff/*.toml) oscillator/trim_table.py
+	$(PYTHON) -m oscillator.trim_table --out $@
+
+signoff: layouts trim-table
 	signoff run signoff/primitives.toml
 	signoff run signoff/oscillator.toml
 
 test: layouts schematic cosim
 	$(PYTHON) -m pytest -q tests
+
+# mismatch samples of the search and trim benches at tt, 27 C and 3.3 V, outside CI
+MC_SAMPLES := 300
+
+mc: schematic
+	mkdir -p build/mc
+	signoff sim signoff/oscillator.toml search trim --schematic --samples $(MC_SAMPLES) \
+		--corner tt --at vdd=3.3 --at temp=27 --out build/mc/sim > build/mc/sim.txt
+	$(PYTHON) benches/mc_report.py build/mc/sim --samples $(MC_SAMPLES) \
+		--commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" > build/mc/report.md
+	cat build/mc/report.md
 
 cv:
 	$(PYTHON) benches/cv.py

@@ -1,0 +1,255 @@
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import crossings  # noqa: E402
+import raw  # noqa: E402
+
+VDD = 3.3
+EDGE = 1e-9
+STEP = 0.2e-9
+
+
+def clock(rises, falls, stop):
+    """Points of a trapezoid clock with the given rising and falling edge starts."""
+    corners = [(0.0, 0.0)]
+    for start, high in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        corners += [(start, 0.0 if high else VDD), (start + EDGE, VDD if high else 0.0)]
+    corners.append((stop, corners[-1][1]))
+    times = [index * STEP for index in range(int(stop / STEP) + 1)]
+    values, segment = [], 0
+    for time in times:
+        while segment + 1 < len(corners) - 1 and corners[segment + 1][0] <= time:
+            segment += 1
+        (t0, v0), (t1, v1) = corners[segment], corners[segment + 1]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+    return times, values
+
+
+def plot_bytes(times, values, title="synthetic"):
+    head = (f"Title: {title}\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: 3\nNo. Points: {len(times)}\nVariables:\n"
+            "\t0\ttime\ttime\n\t1\tv(clk)\tvoltage\n\t2\tv(vdd)\tvoltage\nBinary:\n")
+    data = b"".join(struct.pack("<3d", t, v, VDD) for t, v in zip(times, values))
+    return head.encode() + data
+
+
+def periodic(period=50e-9, count=10, duty=0.5, drift=0.0, start=10e-9):
+    """Rising edges every period, falling edges at duty plus drift per period."""
+    rises = [start + k * period for k in range(count)]
+    falls = [rise + (duty + k * drift) * period for k, rise in enumerate(rises)]
+    return rises, falls, start + count * period + period / 2
+
+
+def crossing_times(edges):
+    """Where each edge of the trapezoid passes VDD/2."""
+    return [t + EDGE / 2 for t in edges]
+
+
+def run_folder(tmp_path, plots, windows):
+    (tmp_path / crossings.WAVES).write_bytes(b"".join(plots))
+    (tmp_path / crossings.WINDOWS).write_text(
+        "".join(f"window {p} {a:.6g} {b:.6g} {f:.6g}\n" for p, a, b, f in windows))
+    return tmp_path
+
+
+def measured(edges, first, last):
+    """The window and frequency that .meas would give between two edges."""
+    times = crossing_times(edges)
+    return times[first], times[last], (last - first) / (times[last] - times[first]) * 1e-6
+
+
+def one_window(tmp_path, scale=1.0):
+    rises, falls, stop = periodic()
+    t_first, t_last, freq = measured(rises, 2, 6)
+    folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop))],
+                        [(1, t_first, t_last, freq * scale)])
+    return crossings.count_errors(folder)
+
+
+def test_agreement_is_near_zero(tmp_path):
+    assert one_window(tmp_path)[0] < 1e-3
+
+
+def test_just_past_half_a_percent(tmp_path):
+    assert 0.5 < one_window(tmp_path, 1.0051)[0] < 0.51
+
+
+def test_just_inside_half_a_percent(tmp_path):
+    assert 0.48 < one_window(tmp_path, 1.0049)[0] < 0.5
+
+
+def test_meas_at_twice_the_clock(tmp_path):
+    assert one_window(tmp_path, 2.0)[0] == pytest.approx(50, abs=0.01)
+
+
+def test_meas_at_half_the_clock(tmp_path):
+    assert one_window(tmp_path, 0.5)[0] == pytest.approx(100, abs=0.01)
+
+
+def test_rising_edges_are_counted_not_falling(tmp_path):
+    # The duty cycle drifts by 2% of a period each period, so the falling edges run
+    # slower than the rising ones.
+    rises, falls, stop = periodic(drift=0.02)
+    waves = plot_bytes(*clock(rises, falls, stop))
+    by_rising = measured(rises, 2, 6)
+    by_falling = measured(falls, 2, 6)
+    errors = crossings.count_errors(run_folder(tmp_path, [waves, waves],
+                                               [(1, *by_rising), (2, *by_falling)]))
+    assert errors[0] < 1e-3
+    assert errors[1] == pytest.approx(2.0, abs=0.05)
+
+
+def test_window_taken_from_the_meas_not_from_the_plot(tmp_path):
+    # .meas ran over four periods and divided by five
+    rises, falls, stop = periodic()
+    t_first, t_last, freq = measured(rises, 2, 6)
+    folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop))],
+                        [(1, t_first, t_last, freq * 5 / 4)])
+    assert crossings.count_errors(folder)[0] == pytest.approx(20, abs=0.01)
+
+
+def test_windows_of_several_plots_in_order(tmp_path):
+    slow, fast = periodic(period=60e-9), periodic(period=40e-9)
+    plots = [plot_bytes(*clock(*slow)), plot_bytes(*clock(*fast))]
+    windows = [(1, *measured(slow[0], 1, 5)), (2, *measured(fast[0], 2, 7)),
+               (2, *measured(fast[0], 3, 8)[:2], 1.01 * measured(fast[0], 3, 8)[2])]
+    errors = crossings.count_errors(run_folder(tmp_path, plots, windows))
+    assert errors[0] < 1e-3 and errors[1] < 1e-3
+    assert errors[2] == pytest.approx(100 * 0.01 / 1.01, abs=1e-3)
+
+
+def good_folder(tmp_path):
+    rises, falls, stop = periodic()
+    return run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop))],
+                      [(1, *measured(rises, 2, 6))])
+
+
+def test_missing_raw_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    (folder / crossings.WAVES).unlink()
+    with pytest.raises(crossings.CountError, match="cannot read"):
+        crossings.count_errors(folder)
+
+
+def test_missing_window_file_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    (folder / crossings.WINDOWS).unlink()
+    with pytest.raises(crossings.CountError, match="cannot read"):
+        crossings.count_errors(folder)
+
+
+def test_cut_raw_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    data = (folder / crossings.WAVES).read_bytes()
+    (folder / crossings.WAVES).write_bytes(data[:-100])
+    with pytest.raises(crossings.CountError, match="cut short"):
+        crossings.count_errors(folder)
+
+
+def test_garbled_raw_header_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    data = (folder / crossings.WAVES).read_bytes()
+    (folder / crossings.WAVES).write_bytes(data.replace(b"No. Points", b"No Points"))
+    with pytest.raises(crossings.CountError):
+        crossings.count_errors(folder)
+
+
+def test_raw_without_the_clock_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    data = (folder / crossings.WAVES).read_bytes()
+    (folder / crossings.WAVES).write_bytes(data.replace(b"v(clk)", b"v(clx)"))
+    with pytest.raises(crossings.CountError, match="no vector v\\(clk\\)"):
+        crossings.count_errors(folder)
+
+
+@pytest.mark.parametrize("line", ["window 1 1e-7 3e-7", "window 1 1e-7 3e-7 twenty",
+                                  "frame 1 1e-7 3e-7 20", "window 1 3e-7 1e-7 20",
+                                  "window 0 1e-7 3e-7 20", "window 1 1e-7 3e-7 -20",
+                                  "window 1 1e-7 3e-7 nan"])
+def test_garbled_window_line_fails(tmp_path, line):
+    folder = good_folder(tmp_path)
+    (folder / crossings.WINDOWS).write_text(line + "\n")
+    with pytest.raises(crossings.CountError):
+        crossings.count_errors(folder)
+
+
+def test_empty_window_file_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    (folder / crossings.WINDOWS).write_text("\n")
+    with pytest.raises(crossings.CountError, match="no window"):
+        crossings.count_errors(folder)
+
+
+def test_window_past_the_plot_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    (folder / crossings.WINDOWS).write_text("window 1 1e-7 9e-7 20\n")
+    with pytest.raises(crossings.CountError, match="outside the plot"):
+        crossings.count_errors(folder)
+
+
+def test_plot_without_a_window_fails(tmp_path):
+    rises, falls, stop = periodic()
+    waves = plot_bytes(*clock(rises, falls, stop))
+    folder = run_folder(tmp_path, [waves, waves], [(1, *measured(rises, 2, 6))])
+    with pytest.raises(crossings.CountError, match="2 plots"):
+        crossings.count_errors(folder)
+
+
+def test_window_naming_a_missing_plot_fails(tmp_path):
+    rises, falls, stop = periodic()
+    folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop))],
+                        [(2, *measured(rises, 2, 6))])
+    with pytest.raises(crossings.CountError, match="names plot 2"):
+        crossings.count_errors(folder)
+
+
+def test_window_with_one_crossing_fails(tmp_path):
+    rises, falls, stop = periodic()
+    times = crossing_times(rises)
+    folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop))],
+                        [(1, times[2] - 20e-9, times[2] + 20e-9, 20.0)])
+    with pytest.raises(crossings.CountError, match="1 rising crossings"):
+        crossings.count_errors(folder)
+
+
+def test_main_prints_each_value_and_fails_without_a_folder(tmp_path, capsys, monkeypatch):
+    folder = good_folder(tmp_path)
+    assert crossings.main([str(folder)]) == 0
+    assert capsys.readouterr().out.startswith("count_error_pct = ")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert crossings.main([]) == 1
+    (folder / crossings.WAVES).unlink()
+    assert crossings.main([str(folder)]) == 1
+
+
+def test_reads_what_ngspice_writes(tmp_path):
+    deck = """* pulse written twice
+Vclk clk 0 pulse(0 3.3 10n 1n 1n 24n 50n)
+Vdd vdd 0 3.3
+Rclk clk 0 1k
+.control
+set appendwrite
+tran 0.2n 400n
+write crossings.raw v(clk) v(vdd)
+tran 0.2n 300n
+write crossings.raw v(clk) v(vdd)
+.endc
+.end
+"""
+    (tmp_path / "pulse.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    plots = raw.read(tmp_path / "crossings.raw")
+    assert len(plots) == 2
+    assert plots[1].vector("time")[-1] == pytest.approx(300e-9)
+    rises = crossings.rising_crossings(plots[0].vector("time"), plots[0].vector("v(clk)"),
+                                       1.65)
+    assert rises[0] == pytest.approx(10.5e-9, abs=1e-12)
+    assert rises[3] - rises[0] == pytest.approx(150e-9, abs=1e-12)
