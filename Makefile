@@ -47,10 +47,13 @@ test: layouts schematic cosim
 # mismatch samples of the search and trim benches at tt, 27 C and 3.3 V, outside CI
 MC_SAMPLES := 300
 
+# signoff sim exits non-zero when a row misses. The report still has to be written then,
+# and it fails by itself on any run that left no figures.
 mc: schematic
 	mkdir -p build/mc
 	signoff sim signoff/oscillator.toml search trim --schematic --samples $(MC_SAMPLES) \
-		--corner tt --at vdd=3.3 --at temp=27 --out build/mc/sim > build/mc/sim.txt
+		--corner tt --at vdd=3.3 --at temp=27 --out build/mc/sim > build/mc/sim.txt \
+		|| echo "signoff sim exited with $$?, see build/mc/sim.txt"
 	$(PYTHON) benches/mc_report.py build/mc/sim --samples $(MC_SAMPLES) \
 		--commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" > build/mc/report.md
 	cat build/mc/report.md

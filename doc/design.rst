@@ -6,8 +6,9 @@ with a PMOS MOS capacitor on each stage, a trimmed bias and a divide-by-two
 output. This document follows the design as it is built. The primitive
 library is complete and signed off stand-alone. The oscillator exists as a
 schematic netlist assembled from the primitives, sized with a hand model and
-checked on the schematic at the corners. Its layout and everything else still
-open are listed in ``signoff/pending``.
+held to every row of the specification on the schematic by its sign-off
+benches. Its layout and everything else still open are listed in
+``signoff/pending``.
 
 Primitives
 ----------
@@ -971,6 +972,334 @@ the second with ``rusage all`` added. That is twice the 4.4 s per µs that findi
 of the review plans for, and about 8 s of each µs goes to the device loads,
 so the trim bank's 100 devices weigh on every run.
 
+Oscillator benches
+------------------
+
+The rows of the specification are measured by four decks in ``benches/``,
+each run by ``signoff run signoff/oscillator.toml`` on one thread in its own
+folder. Every deck starts from a settled operating point with ``en`` high and
+the ring released by an ``.ic`` on S1, with 70 fF on ``clk``.
+
+.. list-table:: Oscillator benches
+   :header-rows: 1
+
+   * - Bench
+     - Code
+     - Run
+     - Figures
+   * - tune
+     - the corner's code from the trim table
+     - 27 C, 3.3 V, eight output periods
+     - freq_mhz, count_error_pct
+   * - spread
+     - the corner's code from the trim table
+     - the row's supply and temperature, eight output periods
+     - freq_mhz, idd_ua, duty_pct, count_error_pct
+   * - search
+     - binary search of the 16 codes
+     - four or five transients of eight periods in one run
+     - code, freq_mhz, count_error_pct of each transient
+   * - trim
+     - 0 to 15, stepped inside one transient
+     - eight periods a code, 128 in all
+     - freq_mhz of each code, 15 values of step_pct, 16 of count_error_pct
+
+A run lasts a fixed number of output periods, whatever its frequency. An
+XSPICE ripple counter of d_dff toggles counts the rising edges of ``clk``
+through an adc_bridge at vdd/2, and its top bit stops the transient through
+``stop when``. In tune, spread and search the run stops at the eighth rising
+edge. The first two periods are skipped, and the frequency is the mean over
+the next five, from rising edge 3 to rising edge 8. The supply current is the
+mean of i(vdd) over the same five periods, and the duty cycle is taken over
+the first of them.
+
+The trim bench drives the trim pins from the same counter, through a
+dac_bridge from 0 to vdd, so the code steps from 0 to 15 at every eighth
+rising edge of ``clk``. Each code is measured over its last five periods.
+After a step the bias takes about one output period to settle. On the
+schematic at tt the first period after a step was off the settled period by
+1 to 3.6%, the next three by about 1%, 0.4% and 0.15%, and the last three by
+under 0.05%. Over the five measured periods the bench reads each code's
+frequency about 0.04% low, which moves a step by under 0.01 points. As a
+second simulation, codes 0, 8 and 15 gave 13.107, 19.646 and 25.265 MHz in
+the trim bench against 13.107, 19.642 and 25.286 MHz in separate gate-bench
+runs at a 0.2 ns step. step_pct is the difference of neighbouring codes'
+frequencies as a share of 20 MHz, so a step down prints negative.
+
+The search bench keeps its state in vectors made before the first analysis,
+which live in the constants plot. Each evaluation alters the four trim
+sources and runs a new transient from its own operating point. It finds the
+least code that reaches 20 MHz, and then takes that code or the one below,
+whichever is nearer 20 MHz. Both were measured on the way, so the search
+takes four or five transients. We set the code by ``alter`` and not by
+``alterparam`` and ``reset``, because ngspice ran each transient after a
+reset about four times slower with the XSPICE devices in the circuit, for
+the same frequency to seven digits.
+
+ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are
+present, which made the first trim run three times as many time points. The
+decks set ``xtrtol=7``, which keeps the analog step control of a deck
+without them. The counter only decides when to stop and when to step the
+code, and the measured crossings are interpolated on ``clk`` itself.
+
+The maximum step was chosen by a convergence run of the code-8 deck over
+2 µs at tt, 27 C and 3.3 V, against a 0.05 ns step. These runs were made on
+the schematic of commit 9424d39.
+
+.. list-table:: Maximum step against a 0.05 ns step
+   :header-rows: 1
+
+   * - Maximum step (ns)
+     - Settled output (MHz)
+     - Error (%)
+     - Period to period
+     - Transient (s per µs)
+   * - 0.05
+     - 19.6412
+     - 0
+     - ±0.003%
+     - 25.5
+   * - 0.1
+     - 19.6411
+     - −0.001
+     - ±0.02%
+     - 12.6
+   * - 0.2
+     - 19.6388
+     - −0.012
+     - ±0.02%
+     - 8.7
+   * - 0.25
+     - 19.6353
+     - −0.030
+     - ±0.03%
+     - 8.4
+   * - 0.3
+     - 19.6315
+     - −0.049
+     - ±0.1%
+     - 6.6
+   * - 0.4
+     - 19.6227
+     - −0.094
+     - ±0.3%
+     - 4.7
+   * - 0.8
+     - (fails)
+     - 
+     - two periods of 38 ns
+     - 4.6
+
+The benches use 0.3 ns. It reads 0.05% low, a tenth of the count rows' 0.5%
+and far inside the frequency rows' margins, and it costs a quarter less than
+0.2 ns. At 0.8 ns two output periods came out at 38 ns among periods of 50 ns, so the waveform itself was wrong.
+
+Trim table
+----------
+
+The best code of each corner is kept in ``oscillator/trim_table.spice``,
+written by ``python3 -m oscillator.trim_table`` from the search bench at
+27 C and 3.3 V. The generator reads every configuration in ``signoff/`` that
+holds ring_oscillator, takes each declared corner with its ``corner_id``, and
+runs the search bench through ``signoff sim`` with no mismatch at those
+corners. It fails on a corner without a ``corner_id``, on one ``corner_id``
+given to two corners, and on a corner that no configuration with the search
+bench declares. The table is a ``.func`` of ``corner_id`` that gives −1 for a
+corner without a row, and tune and spread stop with an error before the
+transient when they read −1, so there is no default code.
+
+``make`` writes a fresh table into ``build/trim_table/`` before the sign-off,
+and a ``[[rebuilt]]`` entry holds the committed table equal to it, so a stale
+table fails CI. The committed table is renewed with
+``python3 -m oscillator.trim_table --out oscillator/trim_table.spice``. It
+comes from the schematic for now, and the plan moves it to the extracted
+netlist with the layout.
+
+.. list-table:: Trim table on the schematic, 27 C, 3.3 V
+   :header-rows: 1
+
+   * - Corner
+     - corner_id
+     - Code
+     - Output (MHz)
+   * - tt
+     - 0
+     - 8
+     - 19.632
+   * - ss
+     - 1
+     - 12
+     - 20.306
+   * - ff
+     - 2
+     - 5
+     - 19.888
+   * - sf
+     - 3
+     - 8
+     - 19.686
+   * - fs
+     - 4
+     - 8
+     - 19.726
+
+These are the generator's figures from ``make trim-table``, run on the working
+tree that was committed as 529c877, and they are the table that commit holds.
+
+Zero-crossing count
+-------------------
+
+Each frequency bench writes ``clk`` and ``vdd`` of every transient to
+``crossings.raw`` and a line a measured window to ``crossings.txt``, with the
+window's first and last crossing and the .meas frequency. The post script
+``benches/crossings.py`` reads both, finds the rising crossings of half the
+median of ``v(vdd)`` in each plot by linear interpolation, keeps those inside
+the window (with a quarter of the median crossing spacing at each end, so
+that the window's own edges count however the two interpolations round),
+and prints count_error_pct = 100 · |f_count − f_meas| / f_meas, where
+f_count = (n − 1) / (t_last − t_first). ``benches/raw.py`` reads ngspice's
+binary raw files with any number of plots.
+
+The script fails on a missing or cut raw file, a garbled header, a plot
+without ``v(clk)``, a garbled or empty window file, a window outside its
+plot or naming a missing plot, a plot without a window, and a window with
+fewer than two crossings. ``tests/test_crossings.py`` checks it on synthetic
+trapezoid clocks, where a .meas frequency 0.51% high reads between 0.5 and
+0.51%, one 0.49% high reads under 0.5%, twice the clock reads 50% and half
+of it 100%. With a duty cycle that drifts by 2% of a period each period, a
+window measured on the rising edges reads under 0.001% and one measured on
+the falling edges reads 2%, so the script counts rising edges. A window
+that .meas divided by five periods instead of four reads 20%.
+
+``tests/test_oscillator_benches.py`` runs the four decks on a behavioural
+stand-in of the oscillator (``tests/cases/behavioural_oscillator.spice``)
+whose clock runs at 12 + 0.8 · code MHz and whose supply draws 20 + code µA.
+It checks the table lookup by ``corner_id`` and the error for a corner
+without a row, the current and the duty cycle of the spread bench, a
+stand-in clock high for 30% of its period, the code that the search picks
+when the nearest code lies above or below 20 MHz or when every code is too
+slow or too fast, the 15 steps of the trim bench, and a negative step when
+the stand-in's two top bits are swapped.
+
+Schematic sign-off
+------------------
+
+Until the layout is drawn, ``signoff run signoff/oscillator.toml`` holds
+each row of the specification to the schematic as the item ROW/schematic.
+Every row is met there. The rows themselves stay open in
+``signoff/pending`` because the oscillator has no layout, and the area row
+has nothing to measure.
+
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Worst point
+   * - freq_trimmed (MHz)
+     - 19 to 21
+     - 19.632
+     - 20.306
+     - tt
+   * - freq_trimmed_mc (MHz), 30 samples
+     - 19 to 21
+     - 19.606
+     - 20.666
+     - sample 24
+   * - freq_spread (MHz), 75 points
+     - 17 to 23
+     - 18.687
+     - 20.820
+     - sf, 125 C, 3.0 V
+   * - current (µA)
+     - at most 40
+     - 17.48
+     - 28.45
+     - ff, 85 C, 3.6 V
+   * - duty (%)
+     - 45 to 55
+     - 50.17
+     - 50.60
+     - fs, 0 C, 3.6 V
+   * - trim_monotonic and trim_step (%), 27 C
+     - 0.5 to 8
+     - 3.516
+     - 4.716
+     - ss and ff
+   * - trim_monotonic_pvt and trim_step_pvt (%)
+     - 0.5 to 8
+     - 3.273
+     - 4.829
+     - ss 125 C 3.0 V, ff −40 C 3.6 V
+   * - trim_monotonic_mc and trim_step_mc (%), 30 samples
+     - 0.5 to 8
+     - 0.599
+     - 7.976
+     - samples 17 and 24, both the step from code 7 to 8
+   * - count rows (%), 600 windows
+     - at most 0.5
+     - under 0.000001
+     - 0.00059
+     - tt, 125 C, 3.0 V (trim)
+
+The supply current keeps 11.5 µA of its 40 µA at the worst point, and the
+spread keeps 1.7 MHz below and 2.2 MHz above. The weak row is the trim
+under mismatch. Steps from code 7 to 8 ran from 0.60% to 7.98% over the 30
+samples, against 3.9 to 4.1% for every other step. That step is the
+difference between the eight units of the top group and the seven of the
+three lower groups. The bank's units carry about 60 nA each (1.9 µA of
+reference current over 32 units), with V_SG near 1.01 V, some 0.12 V above
+the threshold at tt. A unit's current then moves by about 1.7% for each mV
+of threshold, and the units are only 0.42 by 4 µm. The architecture's
+review assumed units near 0.42 by 12.6 µm. Thirty samples pass, but the margin is
+0.1 points at each end, and ``make mc`` (below) counts the misses over 300
+samples.
+
+The count rows agree to under 0.001%, since .meas and the script read the
+same points. Their value is in the checks that fail them, listed above.
+These figures come from ``signoff run signoff/oscillator.toml`` on the
+working tree that was committed as 529c877.
+
+Monte Carlo
+-----------
+
+``make mc`` runs the search and trim benches on 300 mismatch samples at tt,
+27 C and 3.3 V, with signoff's fixed seeds, and ``benches/mc_report.py``
+writes a short report from the runs' logs. The report of the run at commit
+529c877 is ``doc/monte_carlo.md``. It took 61 min on six of this machine's
+cores.
+
+.. list-table:: 300 mismatch samples on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range
+   * - Code 8 output before trim (MHz)
+     - 19.74
+     - 1.19
+     - 16.01 to 23.00
+   * - Output after the search (MHz)
+     - 20.02
+     - 0.23
+     - 19.39 to 20.67
+   * - Trim step, 15 a sample (%)
+     - 4.06
+     - 0.68
+     - −0.004 to 8.45
+
+Every sample is trimmed into 19 to 21 MHz, with codes 4 to 13. The trim
+rows miss in 4 of the 300 samples, two with a step from code 7 to 8 under
+0.5% (0.38% and −0.004%) and two with that step over 8% (8.01% and 8.45%).
+The other 14 steps stay between 1.81 and 7.28%. The 30 samples of the
+specification's rows are met, but a yield of about 98.7% on trim
+monotonicity is a design weakness of the bank (see Schematic sign-off). The
+fix is at the bank's units, larger in area or at a higher current density,
+and it is not made here.
+
 Trim register
 -------------
 
@@ -1101,6 +1430,25 @@ Run times
 At commit 4ea7ef0, ``signoff run signoff/primitives.toml`` took 20 s on this machine's 8 cores
 and 60 s held to two cores with ``taskset -c 0,1``, with its 21 instances,
 its 27 rows and 30 mismatch samples, and its five fault runs.
+
+The oscillator's sign-off on the schematic runs 165 ngspice runs with
+460 µs of transient between them (trim 382 µs in 55 runs, search 47 µs in 30,
+spread 29 µs in 75, tune 2 µs in 5). ``signoff run signoff/oscillator.toml``
+took 7 min 33 s on this machine's 8 cores (58 min of CPU), about 7.5 s of CPU
+for each µs of transient with the loading of each run counted. The transient
+alone costs 6.6 s per µs at the benches' 0.3 ns step and 8.7 s at 0.2 ns, so
+the plan's 4.4 s per µs (finding 7) is not met even on the schematic. We kept
+the plan's budget by counting periods instead of time, by stepping the trim
+code inside one transient, and by the coarser step, which the convergence
+table above bounds. These runs were made on the working tree committed as
+529c877.
+
+``.ci/run`` on a clean clone of commit 529c877, with an empty HOME and held to
+two cores with ``taskset -c 0,1``, took 39 min 9 s in all. The oscillator's
+rows took 1999 s of that, the primitives' checks 155 s between them and the
+tests 3 min 24 s. It left 21 minutes of the 60 that CI allows, which extraction and
+the fault runs still have to fit into. Its figures equal those of the 8-core
+run line for line.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The

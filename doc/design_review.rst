@@ -32,7 +32,9 @@ marked planned does not exist yet.
        (both exist). ``tests/test_model.py`` holds the hand model's clock
        at −40 and 125 C to a closed form and its ladder ratio to the bench's
        1.091, and fails when the coefficients are dropped (exists). The
-       schematic spread bench at all five corners is planned.
+       spread bench on the schematic at all five corners, −40 to 125 C and
+       3.0 to 3.6 V with each corner's code, reads 18.69 to 20.82 MHz
+       against 17 to 23 MHz (exists, doc/design.rst, Schematic sign-off).
    * - 2
      - high
      - A budget of N·C·VDD·f alone misses the crowbar current of each starved
@@ -44,8 +46,9 @@ marked planned does not exist yet.
      - ``make gate`` on the schematic (exists) took 31.2 µA at ff, 3.6 V,
        125 C with the centre code, and ``make model`` shows the first-order
        form 9 to 11% fast and the stretched form 21% slow against ngspice
-       (doc/design.rst, commit 0f64acf). The current row on the extracted
-       netlist is planned.
+       (doc/design.rst, commit 0f64acf). The current row on the schematic,
+       with each corner's code, reads at most 28.45 µA at ff, 85 C, 3.6 V
+       (exists). The current row on the extracted netlist is planned.
    * - 3
      - high
      - Halving a 0.75 µm starving NMOS for the fault gives 0.375 µm, which
@@ -66,8 +69,14 @@ marked planned does not exist yet.
        ``.ic`` on a top-cell label, and skip and measure fixed numbers of
        periods. The post script takes (n − 1)/(t_last − t_first) from
        interpolated crossings.
-     - Post-script tests on synthetic waveforms and the count rows on every
-       frequency bench (planned).
+     - The tune, spread, search and trim decks start from a settled
+       operating point and stop at a fixed count of rising edges, skip two
+       periods and measure five (exist). ``tests/test_crossings.py`` checks
+       the post script on synthetic waveforms just past and inside 0.5%, at
+       twice and half the clock, on rising against falling edges, and with
+       missing or garbled files (exists). The count rows are met on the
+       schematic on every frequency bench, at most 0.0006% over 600
+       windows.
    * - 5
      - medium
      - Crossing runs such as ss devices with low resistors have no
@@ -76,8 +85,15 @@ marked planned does not exist yet.
      - The trim table has a row for every corner that any configuration
        declares, crossings included from corner_id 5. A missing row fails
        the run, and there is no default code.
-     - Table-reader test with a missing corner, and the crossing runs outside
-       CI (planned).
+     - ``oscillator/trim_table.py`` writes the table from the search bench
+       at every corner of every configuration that holds the oscillator,
+       and ``tests/test_trim_table.py`` checks the failure for a corner
+       without a row, a corner without a corner_id, one corner_id for two
+       corners and a crossings configuration from corner_id 5 (exist).
+       tune and spread stop with an error for a corner without a row,
+       checked on a behavioural stand-in (exists). A ``[[rebuilt]]`` entry
+       holds the committed table to a fresh search (exists). The crossing
+       runs outside CI are planned.
    * - 6
      - medium
      - A fully-on nfet_g5v0d10v5 switch gets negative thermal noise in the
@@ -96,8 +112,13 @@ marked planned does not exist yet.
        were not counted.
      - Settled-start runs keep each run near 1 µs and the total near 700 µs.
        Every line is in the budget and the 2-core column gates.
-     - Cost per µs measured on the first extracted netlist, and CI's own run
-       time on each landing (planned).
+     - On the schematic one µs of transient costs 6.6 s at the benches'
+       0.3 ns step, and the oscillator's sign-off, 460 µs of transient in
+       165 runs, took 7 min 33 s on 8 cores, and the whole of ``.ci/run``
+       39 min 9 s on two (doc/design.rst, Run times, commit 529c877). Each
+       run stops at a count of clock edges, and the trim bench steps the
+       code inside one transient (exist). Cost per µs on the first extracted
+       netlist is planned.
    * - R2-1
      - high
      - The plan's primitives table calls resistor_ladder an xhigh_po

@@ -20,10 +20,11 @@ TABLE = """\
 """
 
 
-def run(bench, folder, corner_id=0, vdd=3.3, base_mhz=12, step_mhz=0.8, table=TABLE):
+def run(bench, folder, corner_id=0, vdd=3.3, base_mhz=12, step_mhz=0.8, table=TABLE,
+        stand_in=None):
     """Runs benches/BENCH.sp on the stand-in as signoff would, and returns (values, log)."""
-    stand_in = STAND_IN.read_text().replace("base_mhz=12 step_mhz=0.8",
-                                            f"base_mhz={base_mhz} step_mhz={step_mhz}")
+    stand_in = (stand_in or STAND_IN.read_text()).replace(
+        "base_mhz=12 step_mhz=0.8", f"base_mhz={base_mhz} step_mhz={step_mhz}")
     (folder / "stand_in.spice").write_text(stand_in)
     (folder / "table.spice").write_text(table)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -72,13 +73,11 @@ def test_spread_prints_frequency_current_and_duty(tmp_path):
     assert max(crossings.count_errors(tmp_path)) < 0.01
 
 
-def test_spread_duty_follows_the_high_time(tmp_path, monkeypatch):
+def test_spread_duty_follows_the_high_time(tmp_path):
     # a stand-in whose clock is high for 30% of each period
     text = STAND_IN.read_text().replace("tanh(40 * sin(", "tanh(40 * (sin(").replace(
         "(v(cycles) - 0.25))))", "(v(cycles) - 0.25)) - 0.5878)))")
-    monkeypatch.setattr(sys.modules[__name__], "STAND_IN", tmp_path / "skewed.spice")
-    (tmp_path / "skewed.spice").write_text(text)
-    values, done = run("spread", tmp_path)
+    values, done = run("spread", tmp_path, stand_in=text)
     assert values["duty_pct"] == [pytest.approx(30.0, abs=0.5)]
 
 
@@ -104,13 +103,11 @@ def test_trim_prints_fifteen_steps_of_each_code(tmp_path):
     assert len(errors) == 16 and max(errors) < 0.01
 
 
-def test_trim_step_goes_negative_when_a_bit_is_swapped(tmp_path, monkeypatch):
+def test_trim_step_goes_negative_when_a_bit_is_swapped(tmp_path):
     # a stand-in with its two top trim bits swapped
     text = STAND_IN.read_text().replace("4 * (v(trim2)", "8 * (v(trim2)").replace(
         "8 * (v(trim3)", "4 * (v(trim3)")
-    monkeypatch.setattr(sys.modules[__name__], "STAND_IN", tmp_path / "swapped.spice")
-    (tmp_path / "swapped.spice").write_text(text)
-    values, done = run("trim", tmp_path)
+    values, done = run("trim", tmp_path, stand_in=text)
     steps = values["step_pct"]
     # code 7 is then worth 11 units and code 8 only 4
     assert min(steps) == pytest.approx(-7 * 0.8 / 20 * 100, abs=0.05)

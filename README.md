@@ -13,7 +13,7 @@ is listed in `signoff/pending`, which CI prints at the end of every run.
 ## Build and test
 
 ```
-make          # generators, Magic layouts, then signoff on the primitives and the oscillator
+make          # generators, Magic layouts, trim table search, then signoff on the primitives and the oscillator
 make test     # pytest
 ```
 
@@ -23,11 +23,15 @@ trim register for ngspice's d_cosim with Verilator (`make cosim`), runs the regi
 Icarus bench, drives the oscillator's trim pins from the register in ngspice, and compares
 the divided clock with an XSPICE divide-by-two of the same ring at code 8.
 
+Until the oscillator is laid out, its sign-off holds every row of the specification to
+the schematic and ends in `SIGNOFF OPEN`, with the rows themselves on the pending list.
+
 Several studies run outside CI, and their results are in `doc/design.rst` and
 `doc/design_review.rst`.
 
 | Command | Study |
 |---|---|
+| `make mc` | 300 mismatch samples of the search and trim benches at tt, with a short report (`build/mc/report.md`) |
 | `make model` | the hand model beside ngspice on the schematic at tt, codes 0, 8 and 15 |
 | `make gate` | the schematic at the centre code at the two extremes and at codes 0 and 15 at every corner |
 | `make divider` | the transistor divider beside an XSPICE divider at codes 0, 8 and 15 |
@@ -54,11 +58,11 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances) |
-| `oscillator/` | the oscillator's sizes (`design.toml`), its schematic generator and the hand model |
+| `oscillator/` | the oscillator's sizes (`design.toml`), its schematic generator, the hand model, and the trim table (`trim_table.spice`) with its generator |
 | `rtl/` | the trim register |
-| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the oscillator's gate, d_cosim and divider reference decks, and the C–V study |
+| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the oscillator's sign-off benches (tune, spread, search, trim) with the zero-crossing count, its gate, d_cosim and divider reference decks, and the C–V study |
 | `signoff/` | sign-off configurations, the locked limits, the pending list |
 | `doc/` | design notes (`design.rst`) and the design review table (`design_review.rst`) |
-| `tests/` | pytest tests, the register's Icarus bench in `rtl/`, and `faults/` with the planted faults' patches |
+| `tests/` | pytest tests, the register's Icarus bench in `rtl/`, `cases/` with the tests' own inputs, and `faults/` with the planted faults' patches |
 
 Nothing under `build/` is committed.
