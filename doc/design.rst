@@ -1295,8 +1295,8 @@ Every sample is trimmed into 19 to 21 MHz, with codes 4 to 13. The trim
 rows miss in 4 of the 300 samples, two with a step from code 7 to 8 under
 0.5% (0.38% and −0.004%) and two with that step over 8% (8.01% and 8.45%).
 The other 14 steps stay between 1.81 and 7.28%. The 30 samples of the
-specification's rows are met, but a yield of about 98.7% on trim
-monotonicity is a design weakness of the bank (see Schematic sign-off). The
+specification's rows are met, but 296 good samples of 300 on the two trim
+rows is a design weakness of the bank (see Schematic sign-off). The
 fix is at the bank's units, larger in area or at a higher current density,
 and it is not made here.
 
