@@ -31,8 +31,8 @@ Adone [count3] [done] level
 .control
 set num_threads=1
 * ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are
-* present, which triples the time points. The counter needs no such accuracy, so
-* the analog step control is kept as in a deck without them.
+* present, which makes the run slower. The counter needs no such accuracy, so the
+* analog step control is kept as in a deck without them.
 set xtrtol=7
 if @vcode[dc] < 0
   echo "Error: corner_id has no row in the trim table"

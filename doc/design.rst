@@ -1016,14 +1016,19 @@ the first of them.
 The trim bench drives the trim pins from the same counter, through a
 dac_bridge from 0 to vdd, so the code steps from 0 to 15 at every eighth
 rising edge of ``clk``. Each code is measured over its last five periods.
-After a step the bias takes about one output period to settle. On the
-schematic at tt the first period after a step was off the settled period by
-1 to 3.6%, the next three by about 1%, 0.4% and 0.15%, and the last three by
-under 0.05%. Over the five measured periods the bench reads each code's
-frequency about 0.04% low, which moves a step by under 0.01 points. As a
-second simulation, codes 0, 8 and 15 gave 13.107, 19.646 and 25.265 MHz in
-the trim bench against 13.107, 19.642 and 25.286 MHz in separate gate-bench
-runs at a 0.2 ns step. step_pct is the difference of neighbouring codes'
+After a step the bias takes about one output period to settle. In a trim
+run at tt with a 0.2 ns step, on the working tree before commit 529c877,
+the period that holds the step was 1 to 3.6% longer than the settled one,
+the next three about 1%, 0.4% and 0.15% longer, and the last three within
+0.09%. Over the five measured periods the bench reads each code's frequency
+about 0.04% low. As a second simulation, codes 0, 8 and 15 gave 13.107,
+19.638 and 25.254 MHz in the trim bench of the sign-off run (commit
+529c877, 0.3 ns) against 13.107, 19.642 and 25.286 MHz in separate runs of
+``make divider`` at commit 0f64acf (0.2 ns). In the 300 samples of ``make mc`` (below), each of
+the 1200 codes that the search measured, each from its own operating point,
+came within −0.10 to +0.12% of the same sample's code in the trim bench
+(mean +0.04%). That also shows that a sample keeps its mismatch through the
+search's transients. step_pct is the difference of neighbouring codes'
 frequencies as a share of 20 MHz, so a step down prints negative.
 
 The search bench keeps its state in vectors made before the first analysis,
@@ -1037,14 +1042,15 @@ reset about four times slower with the XSPICE devices in the circuit, for
 the same frequency to seven digits.
 
 ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are
-present, which made the first trim run three times as many time points. The
-decks set ``xtrtol=7``, which keeps the analog step control of a deck
-without them. The counter only decides when to stop and when to step the
+present. In the tune deck at tt that took 1592 time points against 1305 and
+5.8 s against 4.1 s for the whole run, for a clock 0.02% higher. The decks
+set ``xtrtol=7``, which keeps the analog step control of a deck without
+them. The counter only decides when to stop and when to step the
 code, and the measured crossings are interpolated on ``clk`` itself.
 
 The maximum step was chosen by a convergence run of the code-8 deck over
-2 µs at tt, 27 C and 3.3 V, against a 0.05 ns step. These runs were made on
-the schematic of commit 9424d39.
+2 µs at tt, 27 C and 3.3 V, against a 0.05 ns step, each run alone with
+``ngspice -b``. Its netlist is the one that commit 529c877 writes.
 
 .. list-table:: Maximum step against a 0.05 ns step
    :header-rows: 1
@@ -1145,6 +1151,8 @@ netlist with the layout.
 
 These are the generator's figures from ``make trim-table``, run on the working
 tree that was committed as 529c877, and they are the table that commit holds.
+``.ci/run`` on a clean clone of 529c877 searched the table again, and its
+rebuilt check passed.
 
 Zero-crossing count
 -------------------
@@ -1246,21 +1254,23 @@ has nothing to measure.
 
 The supply current keeps 11.5 µA of its 40 µA at the worst point, and the
 spread keeps 1.7 MHz below and 2.2 MHz above. The weak row is the trim
-under mismatch. Steps from code 7 to 8 ran from 0.60% to 7.98% over the 30
-samples, against 3.9 to 4.1% for every other step. That step is the
-difference between the eight units of the top group and the seven of the
-three lower groups. The bank's units carry about 60 nA each (1.9 µA of
-reference current over 32 units), with V_SG near 1.01 V, some 0.12 V above
-the threshold at tt. A unit's current then moves by about 1.7% for each mV
-of threshold, and the units are only 0.42 by 4 µm. The architecture's
-review assumed units near 0.42 by 12.6 µm. Thirty samples pass, but the margin is
-0.1 points at each end, and ``make mc`` (below) counts the misses over 300
-samples.
+under mismatch. Over the 30 samples the step from code 7 to 8 ran from
+0.60% to 7.98% and the other steps from 2.88% to 7.27%, against 3.95% to
+4.10% without mismatch. The step from 7 to 8 is the difference between the
+eight units of the top group and the seven of the three lower groups. The
+bank's units carry about 57 nA each (1.84 µA of reference current over 32
+units at tt), with V_SG near 1.08 V, about 0.19 V above the 0.89 V
+threshold that the hand model fits for L = 4 µm. A unit's current then
+moves by about 1% for each mV of threshold, and the units are only 0.42 by
+4 µm. The architecture's review assumed units near 0.42 by 12.6 µm. Thirty
+samples pass, but the margin is 0.1 points at each end, and ``make mc``
+(below) counts the misses over 300 samples.
 
 The count rows agree to under 0.001%, since .meas and the script read the
 same points. Their value is in the checks that fail them, listed above.
 These figures come from ``signoff run signoff/oscillator.toml`` on the
-working tree that was committed as 529c877.
+working tree that was committed as 529c877, and ``.ci/run`` on a clean clone
+of 529c877 gave the same values line for line.
 
 Monte Carlo
 -----------
