@@ -1,6 +1,7 @@
 """Trim table of ring_oscillator: the best code of every declared corner, from the search bench."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -174,6 +175,8 @@ def parse_run(folder):
                 raise TableError(f"{folder}/run.log: cannot parse {line.strip()!r}") from None
     if set(values) != {"code", "freq_mhz"}:
         raise TableError(f"{folder}/run.log: no code and freq_mhz from the search")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise TableError(f"{folder}/run.log: code or freq_mhz is not finite")
     code = values["code"]
     if code != int(code) or int(code) not in CODES:
         raise TableError(f"{folder}/run.log: code {code:g} is not a 4-bit code")
@@ -205,12 +208,15 @@ def search(corners, folder, cores):
             raise TableError(f"{' '.join(command)} exited with {done.returncode}:\n"
                              f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
         runs = sorted((out / "spec" / BENCH).glob("*/run.sp"))
+        expected = {corner.identity for corner in group}
         for run in runs:
             identity, code, freq = parse_run(run.parent)
+            if identity not in expected:
+                raise TableError(f"a search run in {out} is for corner_id {identity}, "
+                                 f"which was not asked for")
             if identity in results:
                 raise TableError(f"two search runs for corner_id {identity} in {out}")
             results[identity] = (code, freq)
-        expected = {corner.identity for corner in group}
         if set(results) & expected != expected:
             missing = sorted(expected - set(results))
             raise TableError(f"no search run for corner_id {missing} in {out}")

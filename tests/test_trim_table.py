@@ -119,6 +119,8 @@ def test_search_run_is_read(tmp_path):
     (None, "code = 1.650000e+01\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
     (None, "code = 1.600000e+01\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
     (None, "code = twelve\nfreq_mhz = 2.0e+01\n", "cannot parse"),
+    (None, "code = inf\nfreq_mhz = 2.0e+01\n", "not finite"),
+    (None, "code = 8.0\nfreq_mhz = nan\n", "not finite"),
     (None, "code = 1.2e+01\ncode = 1.2e+01\nfreq_mhz = 2.0e+01\n", "twice"),
 ])
 def test_garbled_search_run_fails(tmp_path, deck, log, message):
