@@ -72,6 +72,8 @@ def report(folder, expected):
                               f"{len(found)} steps")
         centre[sample] = freqs[CENTRE]
         steps[sample] = found
+    if len(steps) < 2:
+        raise ReportError(f"{len(steps)} sample; the spread of a step needs two at least")
     all_steps = [step for found in steps.values() for step in found]
     if not all(math.isfinite(x) for x in list(trimmed.values()) + all_steps):
         raise ReportError("a value is not finite")

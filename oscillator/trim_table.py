@@ -207,19 +207,28 @@ def search(corners, folder, cores):
         if done.returncode != 0:
             raise TableError(f"{' '.join(command)} exited with {done.returncode}:\n"
                              f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        runs = sorted((out / "spec" / BENCH).glob("*/run.sp"))
-        expected = {corner.identity for corner in group}
-        for run in runs:
-            identity, code, freq = parse_run(run.parent)
-            if identity not in expected:
-                raise TableError(f"a search run in {out} is for corner_id {identity}, "
-                                 f"which was not asked for")
+        found = collect(out, {corner.identity for corner in group})
+        for identity in found:
             if identity in results:
-                raise TableError(f"two search runs for corner_id {identity} in {out}")
-            results[identity] = (code, freq)
-        if set(results) & expected != expected:
-            missing = sorted(expected - set(results))
-            raise TableError(f"no search run for corner_id {missing} in {out}")
+                raise TableError(f"corner_id {identity} was searched in two configurations")
+        results.update(found)
+    return results
+
+
+def collect(out, expected):
+    """{corner_id: (code, freq_mhz)} of the search runs under out, one for each expected id."""
+    results = {}
+    for run in sorted((Path(out) / "spec" / BENCH).glob("*/run.sp")):
+        identity, code, freq = parse_run(run.parent)
+        if identity not in expected:
+            raise TableError(f"a search run in {out} is for corner_id {identity}, "
+                             f"which was not asked for")
+        if identity in results:
+            raise TableError(f"two search runs for corner_id {identity} in {out}")
+        results[identity] = (code, freq)
+    missing = sorted(expected - set(results))
+    if missing:
+        raise TableError(f"no search run for corner_id {', '.join(map(str, missing))} in {out}")
     return results
 
 

@@ -107,3 +107,9 @@ def test_garbled_value_fails(tmp_path):
     write_run(tmp_path, "search", 1, ["code = eight", "freq_mhz = 2.0e+01"])
     with pytest.raises(mc_report.ReportError, match="cannot parse"):
         mc_report.report(tmp_path, 1)
+
+
+def test_one_sample_fails(tmp_path):
+    make_runs(tmp_path, [(8, 20.0)], [even()])
+    with pytest.raises(mc_report.ReportError, match="needs two at least"):
+        mc_report.report(tmp_path, 1)

@@ -112,3 +112,12 @@ def test_trim_step_goes_negative_when_a_bit_is_swapped(tmp_path):
     # code 7 is then worth 11 units and code 8 only 4
     assert min(steps) == pytest.approx(-7 * 0.8 / 20 * 100, abs=0.05)
     assert steps.index(min(steps)) == 7
+
+
+def test_clock_too_slow_for_the_run_prints_no_frequency(tmp_path):
+    # At 1 MHz only two rising edges fall inside the 2 us run, so the window's
+    # third edge is never found.
+    values, done = run("tune", tmp_path, base_mhz=1, step_mhz=0)
+    assert "freq_mhz" not in values
+    with pytest.raises(crossings.CountError):
+        crossings.count_errors(tmp_path)

@@ -134,3 +134,35 @@ def test_search_run_without_a_log_fails(tmp_path):
     (folder / "run.log").unlink()
     with pytest.raises(trim_table.TableError, match="run.log"):
         trim_table.parse_run(folder)
+
+
+def test_search_runs_collected_for_the_corners_asked_for(tmp_path):
+    search_run(tmp_path / "spec" / "search" / "ss_temp_27_vdd_3.3")
+    search_run(tmp_path / "spec" / "search" / "tt_temp_27_vdd_3.3", deck=".param corner_id=0\n",
+               log="code = 8\nfreq_mhz = 19.64\n")
+    assert trim_table.collect(tmp_path, {0, 1}) == {0: (8, pytest.approx(19.64)),
+                                                    1: (12, pytest.approx(20.306))}
+
+
+def test_search_run_for_a_corner_not_asked_for_fails(tmp_path):
+    search_run(tmp_path / "spec" / "search" / "ss_temp_27_vdd_3.3")
+    with pytest.raises(trim_table.TableError, match="corner_id 1, which was not asked for"):
+        trim_table.collect(tmp_path, {0})
+
+
+def test_two_search_runs_for_one_corner_fail(tmp_path):
+    search_run(tmp_path / "spec" / "search" / "ss_temp_27_vdd_3.3")
+    search_run(tmp_path / "spec" / "search" / "ss_temp_27_vdd_3.3_again")
+    with pytest.raises(trim_table.TableError, match="two search runs for corner_id 1"):
+        trim_table.collect(tmp_path, {1})
+
+
+def test_corner_without_a_search_run_fails(tmp_path):
+    search_run(tmp_path / "spec" / "search" / "ss_temp_27_vdd_3.3")
+    with pytest.raises(trim_table.TableError, match="no search run for corner_id 0, 5"):
+        trim_table.collect(tmp_path, {0, 1, 5})
+
+
+def test_no_search_run_at_all_fails(tmp_path):
+    with pytest.raises(trim_table.TableError, match="no search run for corner_id 0"):
+        trim_table.collect(tmp_path, {0})
