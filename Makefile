@@ -55,7 +55,7 @@ mc: schematic
 		--corner tt --at vdd=3.3 --at temp=27 --out build/mc/sim > build/mc/sim.txt \
 		|| echo "signoff sim exited with $$?, see build/mc/sim.txt"
 	$(PYTHON) benches/mc_report.py build/mc/sim --samples $(MC_SAMPLES) \
-		--commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" > build/mc/report.md
+		--commit "$$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/mc/report.md
 	cat build/mc/report.md
 
 cv:

@@ -1110,7 +1110,9 @@ holds ring_oscillator, takes each declared corner with its ``corner_id``, and
 runs the search bench through ``signoff sim`` with no mismatch at those
 corners. It fails on a corner without a ``corner_id``, on one ``corner_id``
 given to two corners, and on a corner that no configuration with the search
-bench declares. The table is a ``.func`` of ``corner_id`` that gives −1 for a
+bench declares. It also fails when the runs of a search miss a corner,
+hold two runs of one corner, or hold a run of a corner that was not asked
+for. The table is a ``.func`` of ``corner_id`` that gives −1 for a
 corner without a row, and tune and spread stop with an error before the
 transient when they read −1, so there is no default code.
 
@@ -1187,7 +1189,10 @@ without a row, the current and the duty cycle of the spread bench, a
 stand-in clock high for 30% of its period, the code that the search picks
 when the nearest code lies above or below 20 MHz or when every code is too
 slow or too fast, the 15 steps of the trim bench, and a negative step when
-the stand-in's two top bits are swapped.
+the stand-in's two top bits are swapped. A stand-in clock of 1 MHz, too slow
+for the 2 µs run, leaves the .meas lines without their edges. ngspice still
+exits 0 there, but no freq_mhz is printed and the post script fails on a
+window line without its times.
 
 Schematic sign-off
 ------------------
@@ -1459,6 +1464,11 @@ rows took 1999 s of that, the primitives' checks 155 s between them and the
 tests 3 min 24 s. It left 21 minutes of the 60 that CI allows, which extraction and
 the fault runs still have to fit into. Its figures equal those of the 8-core
 run line for line.
+
+The same command on a clean clone of commit 6a28a14 took 20 min 46 s, with
+1029 s for the oscillator's rows and 124 s for the tests, and the same least
+and greatest value of every row. The load on the machine's other cores during
+the run at 529c877 was not recorded, so we plan with the longer time.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The
