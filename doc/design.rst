@@ -514,8 +514,9 @@ The fault ``ladder_xhigh_po`` draws and netlists the ladder in xhigh_po,
 which ngspice keeps flat, and the bench then reads 8755.1, 8755.2 and
 8754.3 kΩ at tt, a ratio of 1.000, and fails the ratio row. LVS does not
 compare resistor lengths, so the segment sizes are checked against the Tcl
-by ``tests/test_ladder.py``. The switch of review R3-1 is not in this bench
-yet, since it belongs to the bias core. These figures come from
+by ``tests/test_ladder.py``. The switch of review R3-1 is not in this bench,
+since the stand-alone ladder has none. It is checked on the oscillator's
+schematic by its own bench (Bias chain and enable). These figures come from
 ``signoff run signoff/primitives.toml`` at commit 0f64acf.
 
 MOS capacitor C–V
@@ -700,8 +701,8 @@ reads the levels 1 µs later, with the supply current averaged over the last
 ``nbias`` is still discharging through its diode 1 µs after ``en`` fell, so
 the currents are an upper bound on the settled state. The figures come from
 ``make gate`` at commit 2fbaf63. The disabled-current bench with ``nbias``
-forced to its running value and to vdd, which review R3-2 asks for, is not
-written yet.
+held at its running value and pumped to vdd, which review R3-2 asks for, is
+described under Bias chain and enable.
 
 ``--pll`` writes ``ring_oscillator_pll.spice``, in which the bank's output and
 the ``nbias`` diode sit on a net of their own, so that a charge pump can
@@ -960,9 +961,10 @@ net, written by ``python3 -m oscillator.schematic --design`` from a copy of
 the design file and run with ``signoff sim signoff/gate.toml gate
 -D netlist=...``). At tt, 27 C and 3.3 V the clock went from 19.641 to
 19.640 MHz, and at ff, 3.6 V and −40 C from 23.382 to 23.377 MHz, both at
-code 8 and both far under the 1% that would call for more. The start-up
-bench, which bounds the decoupling from above, is not written yet. These runs
-were made at commit 0f64acf.
+code 8 and both far under the 1% that would call for more. These runs
+were made at commit 0f64acf. The decoupling bench and the start-up bench,
+which bounds the decoupling from above, are described under Bias chain and
+enable.
 
 One run of 1.6 µs of transient at a 0.2 ns maximum step took 22 to 31 s on
 this machine, of which 5.4 s loaded the netlist and 16 s went to the
@@ -1166,7 +1168,7 @@ window's first and last crossing and the .meas frequency. The post script
 median of ``v(vdd)`` in each plot by linear interpolation, keeps those inside
 the window (with a quarter of the median crossing spacing at each end, so
 that the window's own edges count however the two interpolations round),
-and prints count_error_pct = 100 · |f_count − f_meas| / f_meas, where
+and prints count_error_pct = ``100 · |f_count − f_meas| / f_meas``, where
 f_count = (n − 1) / (t_last − t_first). ``benches/raw.py`` reads ngspice's
 binary raw files with any number of plots.
 
@@ -1276,6 +1278,332 @@ same points. Their value is in the checks that fail them, listed above.
 These figures come from ``signoff run signoff/oscillator.toml`` on the
 working tree that was committed as 529c877, and ``.ci/run`` on a clean clone
 of 529c877 gave the same values line for line.
+
+Bias chain and enable
+---------------------
+
+Four benches check the bias chain and the enable path of the schematic, each
+run by ``signoff run signoff/oscillator.toml`` with its own rows. The rows
+are stretch rows for now. A binding row fails on a cell that has no layout,
+and the locked pending list has no row to hold such a failure open, so these
+rows are printed on every run and gate nothing until the layout exists.
+They cover the three cases of the review of the changed bias chain (R3-1,
+R3-2 and the decoupling, doc/design_review.rst). The ladder switch and
+decoupling benches build their second branch or copy from the schematic's
+own child subcircuits (``ring_oscillator_bank``, ``ring_oscillator_ladder``
+and the decoupling cells). A flat extracted netlist has none of these, so
+those two benches move to the bias core's cell when it is laid out.
+
+.. list-table:: Benches of the bias chain and the enable path
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - ladder_switch
+     - operating point with ``en`` high, beside the same reference branch
+       without the switch
+     - drop_mv, ladder_v, current_ua, current_free_ua, current_change_pct
+   * - disabled
+     - three copies from a running ring, ``en`` falling, 2 µs more
+     - idd_built_na, idd_held_na, idd_pumped_na and S5's level of each
+   * - decoupling
+     - the ring as built beside a copy with twice the decoupling
+     - freq_mhz, freq_doubled_mhz, shift_pct, ripple_mv
+   * - startup
+     - ``en`` rising from the disabled state
+     - time_us
+
+Ladder switch
+~~~~~~~~~~~~~
+
+The ``en`` switch is two fingers of 2.1/0.5 µm between ``pref`` and the top
+of the ladder (review R3-1). ``benches/ladder_switch.sp`` takes the
+oscillator's operating point with ``en`` high and prints the switch's drop
+and the ladder's voltage from the oscillator's own nodes. The ladder has no
+port to measure its current through, so the bench reads it from a copy of
+the oscillator's ladder subcircuit held at the same voltage. Beside it, a
+copy of the bank (its 32 reference units set ``pref``) drives a copy of the
+ladder directly, which is the same branch without the switch. The row
+``ladder_switch`` holds the current with the switch within 2% of the
+current without it, at every corner and the four supply and temperature
+extremes. The 2% is the review's bound. To first order the clock follows
+the reference current, so 2% is about half a trim step.
+
+.. list-table:: Ladder switch at the review's points and the opposite extreme
+   :header-rows: 1
+
+   * - Point
+     - Drop (mV)
+     - Ladder (V)
+     - Current (µA)
+     - Without the switch (µA)
+     - Change (%)
+   * - ss, −40 C, 3.0 V
+     - 8.18
+     - 1.786
+     - 1.3846
+     - 1.3907
+     - −0.436
+   * - sf, −40 C, 3.0 V
+     - 10.65
+     - 1.750
+     - 1.4939
+     - 1.5026
+     - −0.579
+   * - ff, 125 C, 3.6 V
+     - 6.23
+     - 2.681
+     - 2.3778
+     - 2.3831
+     - −0.222
+
+Over all 20 points the change runs from −0.175% (fs, −40 C, 3.6 V) to
+−0.579% (sf, −40 C, 3.0 V), against the row's ±2%. The drop is largest at
+sf, where the resistors are nominal and the PMOS slow. As a hand check,
+I = (VDD − V_SG,ref − V_drop)/R gives ΔI/I = −V_drop/(V_ladder + I/g_m).
+At sf, −40 C, 3.0 V, with I/g_m between 0.03 V (weak inversion) and 0.1 V,
+that is −0.58% to −0.60% against −0.579% from the bench.
+
+The branch without the switch is also the hand model's reference branch,
+which takes the switch as a short. ``model.reference_current`` gives
+1.5628, 1.8424 and 2.0813 µA at tt for −40 C and 3.0 V, 27 C and 3.3 V,
+and 125 C and 3.6 V, against 1.5627, 1.8429 and 2.0798 µA from the bench,
+within 0.07%. The model's device fits are for tt only, so it gives no figure
+at ss and sf. The model's figures were printed by
+``python3 -c "from oscillator import model, schematic; ..."`` calling
+``model.reference_current(schematic.read(), model.ladder_kit(model.tt_header()), VDD, T)``,
+and the bench's at 27 C and 3.3 V by
+``signoff sim signoff/gate.toml ladder_switch --schematic --corner tt``, both on
+commit 90056c7.
+
+The row does catch a switch that is too narrow. With a copy of the design
+file in which the switch is one finger of 0.42/0.5 µm, the bench read a
+drop of 108 mV and a change of −5.89% at sf, −40 C, 3.0 V, and −3.16% at sf,
+27 C, 3.3 V. The review's 349 mV for such a switch came from its own deck and
+reference current, which we did not have.
+
+Disabled current
+~~~~~~~~~~~~~~~~
+
+``benches/disabled.sp`` runs three copies of the oscillator, each on its own
+supply and its own ``en``, from a settled operating point with the ring
+released as in the tune bench. The first copy is as built. In the second,
+``nbias`` is held by a source at its running value, the operating point's
+``nbias`` with ``en`` high, as the PLL's loop filter will hold it. In the
+third, ``nbias`` starts at the same value and is pumped to vdd over 100 ns
+after ``en`` has fallen, the worst a pump could leave it. Each ``en`` falls
+at the first rise of its own copy's S4 past 60% of vdd after 300 ns. S5's
+pull-down is then on as the enable pull takes over, which is the phase in
+which a fight between them shows. In a first version of the bench ``en``
+fell at a fixed 300 ns, and there the fault below drew no more than the
+design (15.0 nA at ff, 125 C, 3.6 V with ``nbias`` held) and left S5 at
+vdd. The bench prints the mean supply current of each copy over the
+last 100 ns of a 2.3 µs run, 2 µs after ``en`` fell, and S5's level at the
+end as a share of vdd.
+
+The limits are set from what the block is for. The macro spends most of its
+life with ``en`` low, so the current then must be leakage and nothing
+else. We set 100 nA, which is a four-hundredth of the 40 µA running limit,
+six and a half times the highest leakage that we measured (15.1 nA at ff, 125 C,
+3.6 V), and twenty times under the 2.1 µA that the review measured for the
+fight with ``nbias`` at its running value. S5 drives the unstarved
+restoring inverter, which conducts from supply to ground once its input is
+a threshold below vdd. We set S5's rows at 99% of vdd, 36 mV under vdd at
+3.6 V, far inside that threshold, which the pull holds whenever nothing
+pulls S5 down. The rows run at ff and ss at the four supply and temperature
+extremes, which include the review's ff, 125 C, 3.6 V and ss, −40 C, 3.0 V.
+
+.. list-table:: Disabled current (nA) and S5 (% of vdd) at the review's points
+   :header-rows: 1
+
+   * - Point
+     - As built
+     - ``nbias`` held
+     - ``nbias`` pumped to vdd
+     - S5, each copy
+   * - ff, 125 C, 3.6 V
+     - 15.1
+     - 14.9
+     - 12.3
+     - 99.999
+   * - ss, −40 C, 3.0 V
+     - 2.55
+     - 2.40
+     - 0.32
+     - 100.0
+
+Over the eight points the as-built copy draws 2.0 to 15.1 nA, the held one
+1.8 to 14.9 nA and the pumped one 0.30 to 12.3 nA. With ``nbias`` held, the
+operating point's value and the mean of ``nbias`` while the ring ran agree
+to 0.1 mV (1.0739 V at ff, 125 C, 3.6 V), so holding it does not move the
+running ring. The as-built copy's ``nbias`` is still falling 2 µs after
+``en`` (0.515 V at ff, 125 C, 3.6 V and 0.846 V at ss, −40 C, 3.0 V), so its
+current is an upper bound on the settled one. The older enable bench
+(``benches/enable.sp``, Oscillator schematic) read 19.3 nA at ff, 125 C,
+3.6 V one µs after ``en`` fell, which agrees in size.
+
+To show that the rows see the review's failure, the patch of the fault
+``series_enable_removed`` (the pull stage without its series NMOS on
+``en``) was applied to a clone and the bench run on its schematic.
+
+.. list-table:: The same bench with the series NMOS removed
+   :header-rows: 1
+
+   * - Point
+     - As built (nA)
+     - ``nbias`` held (nA)
+     - ``nbias`` pumped (nA)
+     - S5 held, pumped (% of vdd)
+   * - ff, 125 C, 3.6 V
+     - 79.1
+     - 7605
+     - 79925
+     - 96.2, 26.5
+   * - ss, −40 C, 3.0 V
+     - 38.6
+     - 5390
+     - 53411
+     - 96.7, 15.3
+   * - tt, 27 C, 3.3 V
+     - 55.8
+     - 6573
+     - 66942
+     - 96.5, 18.9
+
+The held and pumped rows and their S5 rows fail by far, and at tt, 27 C,
+3.3 V the pumped copy draws 66.9 µA with S5 at 0.62 V, against the
+review's 67 µA and 0.59 V from its own deck of the pull stage alone. The
+review's 2.1 µA with ``nbias`` held was at 0.97 V, where our running
+``nbias`` is 1.143 V. The as-built copy stays under 100 nA even with the
+fault, because its ``nbias`` collapses, so only the held and pumped copies
+cover review R3-2.
+
+Decoupling
+~~~~~~~~~~
+
+Each bias net carries two mos_capacitor cells of two 4.2/5.0 µm fingers,
+about 0.25 pF a net. ``benches/decoupling.sp`` runs the oscillator beside a
+copy that carries two more of each decoupling cell, hung on the copy's
+``nbias`` and ``pbias``, and prints both output frequencies over the tune
+bench's window with the corner's code. The rows ``decoupling`` (tt) and
+``decoupling_fast`` (ff, −40 C, 3.6 V) hold the shift within ±1%, the plan's
+test for enough decoupling. A test checks that the deck adds as many cells
+as ``oscillator/design.toml`` puts on each net.
+
+.. list-table:: Decoupling doubled
+   :header-rows: 1
+
+   * - Point
+     - Output (MHz)
+     - Doubled (MHz)
+     - Shift (%)
+     - ``nbias`` ripple, doubled (mV)
+   * - tt, 27 C, 3.3 V, code 8
+     - 19.6339
+     - 19.6349
+     - +0.005
+     - 1.96, 1.15
+   * - ff, −40 C, 3.6 V, code 5
+     - 20.5321
+     - 20.5303
+     - −0.008
+     - 2.36, 1.29
+
+Both shifts are under the 0.05% that the 0.3 ns step itself reads (see
+Oscillator benches), so they say only that the decoupling is far more than
+enough. A copy of the design file with one cell a net, run in the same
+deck (so against three cells a net), read −0.052% at tt and −0.021% at ff,
+−40 C, 3.6 V, with 3.6 and 4.4 mV of ripple on ``nbias``. Half the
+decoupling would therefore still meet the 1% test and save about 84 µm² of
+gate area, which is left to the bias core's layout. The earlier check at
+commit 0f64acf, with the decoupling doubled in the design file and code 8,
+read −0.005% at tt and −0.02% at ff, −40 C, 3.6 V (Schematic gate).
+
+Start-up
+~~~~~~~~
+
+``benches/startup.sp`` starts from the operating point with ``en`` low, so
+the ladder is open, S5 is held and the divider is cleared. ``en`` rises at
+20 ns. An XSPICE counter stops the run at the 32nd rising edge of ``clk``.
+The settled period is the mean of the last four periods, and the start-up
+time runs from ``en`` crossing vdd/2 to the rising edge that begins the
+first period within 5% of it. The deck fails when no period before the
+last four is within 5%, and tests on a behavioural stand-in check periods
+4.9% and 5.1% long, a clock that never settles, one too slow for the run
+and a corner without a trim code.
+
+.. list-table:: Start-up on the schematic (µs), worst of the four extremes
+   :header-rows: 1
+
+   * - Corner
+     - Worst point
+     - Start-up
+     - Range over the four extremes
+   * - tt
+     - 125 C, 3.0 V
+     - 0.450
+     - 0.369 to 0.450
+   * - ss
+     - 125 C, 3.0 V
+     - 0.460
+     - 0.372 to 0.460
+   * - ff
+     - 125 C, 3.0 V
+     - 0.423
+     - 0.300 to 0.423
+   * - sf
+     - 125 C, 3.0 V
+     - 0.470
+     - 0.384 to 0.470
+   * - fs
+     - 125 C, 3.0 V
+     - 0.428
+     - 0.354 to 0.428
+
+The stretch row's 2 µs is met at every point, the worst at sf, 125 C,
+3.0 V. At tt, 27 C, 3.3 V the edges after ``en`` rose came at 313.8, 378.1,
+432.9 and 485.2 ns, so the first three periods were 26%, 7.4% and 2.6% longer
+than the settled 50.95 ns, and the start-up time is 432.9 − 20.5 = 412.4 ns,
+as the bench printed. The settled period there is 0.03% from the tune
+bench's 19.632 MHz at the same point.
+
+The decoupling is bounded from above by this row. Copies of the design file
+with four and eight cells a net gave these start-up times.
+
+.. list-table:: Start-up against the decoupling (µs)
+   :header-rows: 1
+
+   * - Cells a net (about pF)
+     - tt, 27 C, 3.3 V
+     - Worst of the 20 points (sf, 125 C, 3.0 V)
+   * - 2 (0.25), as built
+     - 0.412
+     - 0.470
+   * - 4 (0.5)
+     - 0.734
+     - 0.885
+   * - 8 (1.0)
+     - 1.377
+     - 1.660
+
+Each 0.25 pF a net adds about 0.32 µs at tt and 0.40 µs at the worst
+point. By hand, 0.25 pF on ``nbias`` charged by the bank's 1.38 µA at code 8
+to 1.143 V takes 0.21 µs, and the same on ``pbias`` taken 1.53 V down by the
+feed's 1.38 µA takes 0.28 µs. That sum of 0.49 µs treats the two as one
+after the other at their full currents, so it is an upper bound on the
+0.32 µs that ngspice adds. About 1.2 pF a net would reach the 2 µs of the
+row at the worst point, nearly five times the design's decoupling.
+
+The ladder switch and disabled-current figures come from
+``signoff run signoff/oscillator.toml`` on commit 90056c7, and so do the
+decoupling and start-up rows. The switch, decoupling and start-up studies
+with copies of the design file were written with
+``python3 -m oscillator.schematic --design COPY --name NAME`` and run with
+``signoff sim signoff/gate.toml BENCH --schematic -D netlist=NAME`` on the
+working tree committed as 90056c7. The runs with the series NMOS removed were made on a clone of
+90056c7 with ``tests/faults/series_enable_removed.patch`` applied, through
+``signoff sim signoff/oscillator.toml disabled --schematic``.
 
 Monte Carlo
 -----------

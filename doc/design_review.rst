@@ -5,8 +5,9 @@ Three sets of findings were made against the plan in architecture.md.
 Findings 1 to 7 come from the review recorded with the plan, one round by
 three readers before design work. R2-1 to R2-3 come from a second reading of
 the plan (issue 7) in which nothing was simulated, and R3-1 and R3-2 from the
-review of the changed bias chain recorded with the plan. A test or run
-marked planned does not exist yet.
+review of the changed bias chain recorded with the plan. R3-3 is that
+review's third case, the decoupling of the bias nets, which it gives without
+a number. A test or run marked planned does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +163,13 @@ marked planned does not exist yet.
      - S5, whose output is the restoring inverter's input, is the stage held
        at a rail while ``en`` is low.
      - In the schematic S5 is the stage with the enable pull, checked by
-       ``tests/test_schematic.py`` (exists). Disabled supply-current bench
-       entered from a running ring by ``en`` falling, at ff, 3.6 V, 125 C
-       and ss, 3.0 V, −40 C (planned, no row in the locked limits).
+       ``tests/test_schematic.py`` (exists). The disabled-current bench
+       (``benches/disabled.sp``), entered from a running ring by ``en``
+       falling, with the stretch rows ``disabled_current`` (at most 100 nA)
+       and ``disabled_s5`` (at least 99% of vdd) at ff and ss at the four
+       supply and temperature extremes. It read at most 15.1 nA (ff, 125 C,
+       3.6 V) with S5 at vdd (exists, doc/design.rst, Bias chain and
+       enable, commit 90056c7). The rows bind once the layout exists.
    * - R3-1
      - high
      - The ``en`` switch was a PMOS between the ladder's bottom and VSS. With
@@ -174,9 +179,16 @@ marked planned does not exist yet.
      - The switch is a wide PMOS between ``pref`` and the top of the
        ladder, its gate on the inverted enable. Its width is part of the
        design (4.2/0.5 µm dropped 6 to 29 mV over the corners).
-     - The ladder bench with the switch in place at ss and sf, −40 C,
-       3.0 V, printing the switch's drop beside the ladder's voltage
-       (planned with the bias core).
+     - ``benches/ladder_switch.sp`` on the oscillator's schematic prints
+       the switch's drop and the ladder's voltage, and the stretch row
+       ``ladder_switch`` holds the reference current within 2% of the same
+       branch without the switch at every corner and the four extremes.
+       The drop was 8.2 mV at ss and 10.6 mV at sf, −40 C, 3.0 V, and the
+       current within −0.18 to −0.58% (exists, doc/design.rst, Bias chain
+       and enable, commit 90056c7). With a 0.42/0.5 µm switch in a copy of
+       the design file the bench read −5.9% at sf, −40 C, 3.0 V. The row
+       binds once the layout exists, and the bias core will carry it on
+       its extracted netlist (planned).
    * - R3-2
      - medium
      - With ``en`` low and ``nbias`` held by the PLL's loop filter, S5's
@@ -191,5 +203,31 @@ marked planned does not exist yet.
        and the fault ``series_enable_removed``, which fails
        ``stage_held_forced`` (all exist). The schematic's ``en`` switch in
        the ``pbias`` feed and its ``pbias`` pull are checked by
-       ``tests/test_schematic.py`` (exists). The disabled-current bench is
-       planned.
+       ``tests/test_schematic.py`` (exists). The disabled-current bench
+       holds ``nbias`` of one copy at its running value and pumps another's
+       to vdd after ``en`` falls, with ``en`` timed so that S5's pull-down
+       is on. The stretch rows ``disabled_current_held`` and
+       ``disabled_current_pumped`` (at most 100 nA) and ``disabled_s5_held``
+       and ``disabled_s5_pumped`` (at least 99% of vdd) read at most 14.9
+       and 12.3 nA with S5 at vdd. With the series NMOS removed by the
+       fault's patch, the same bench read 6.6 µA held and 66.9 µA pumped
+       with S5 at 0.62 V at tt, 27 C, 3.3 V, and was far past those rows'
+       limits at ff, 125 C, 3.6 V and ss, −40 C, 3.0 V (exists, doc/design.rst, Bias
+       chain and enable, commit 90056c7). The rows bind once the layout
+       exists.
+   * - R3-3
+     - medium (the review gives none)
+     - Each stage's edges kick ``nbias`` and ``pbias`` through the starving
+       devices' gate overlap. In the stage bench two stages on one pair of
+       diodes fell 27% faster than one, so undecoupled shared bias nets
+       move the clock with every edge. Too much decoupling instead slows
+       start-up.
+     - Both nets are decoupled to their own rails by MOS capacitors, about
+       0.25 pF a net, sized by running the ring with it and with twice as
+       much, and bounded from above by the start-up row.
+     - ``benches/decoupling.sp`` with the stretch rows ``decoupling`` (tt)
+       and ``decoupling_fast`` (ff, −40 C, 3.6 V), each within ±1%, read
+       +0.005% and −0.008%. ``benches/startup.sp`` and the locked stretch
+       row ``startup`` read 0.30 to 0.47 µs against 2 µs, and a study with
+       four times the decoupling read 1.66 µs at the worst point (exist,
+       doc/design.rst, Bias chain and enable, commit 90056c7).

@@ -25,6 +25,8 @@ the divided clock with an XSPICE divide-by-two of the same ring at code 8.
 
 Until the oscillator is laid out, its sign-off holds every row of the specification to
 the schematic and ends in `SIGNOFF OPEN`, with the rows themselves on the pending list.
+The project's own rows of the bias chain and the enable path (ladder switch, disabled
+current, decoupling) are printed as stretch rows on the schematic until then.
 
 Several studies run outside CI, and their results are in `doc/design.rst` and
 `doc/design_review.rst`.
@@ -60,7 +62,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances) |
 | `oscillator/` | the oscillator's sizes (`design.toml`), its schematic generator, the hand model, and the trim table (`trim_table.spice`) with its generator |
 | `rtl/` | the trim register |
-| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the oscillator's sign-off benches (tune, spread, search, trim) with the zero-crossing count, its gate, d_cosim and divider reference decks, and the C–V study |
+| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the oscillator's sign-off benches (tune, spread, search, trim, start-up, ladder switch, disabled current, decoupling) with the zero-crossing count, its gate, d_cosim and divider reference decks, and the C–V study |
 | `signoff/` | sign-off configurations, the locked limits, the pending list |
 | `doc/` | design notes (`design.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, the register's Icarus bench in `rtl/`, `cases/` with the tests' own inputs, and `faults/` with the planted faults' patches |
