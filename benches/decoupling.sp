@@ -35,6 +35,15 @@ end
 tran 0.3n 700n
 let half = v(vdd)[0] / 2
 
+* Cells hung on a net name that the oscillator lacks would load a node of their own,
+* which floats at 0 V, and the copy would not be doubled.
+let nbias_start = v(xdoubled.nbias)[0]
+let pbias_start = v(xdoubled.pbias)[0]
+if nbias_start < 0.5 or nbias_start > 2 * half - 0.5 or pbias_start < 0.5 or pbias_start > 2 * half - 0.5
+  echo "Error: the doubled copy's nbias or pbias is not a bias net of the oscillator"
+  quit 1
+end
+
 * five periods after the first two, as in the tune bench
 meas tran t_first when v(clk)=$&half rise=3
 meas tran t_last when v(clk)=$&half rise=8

@@ -71,6 +71,16 @@ meas tran pumped_disable when v(en_pumped)=$&half fall=1
 meas tran built_supply avg i(vdd_built) from=$&settled to=$&end
 meas tran held_supply avg i(vdd_held) from=$&settled to=$&end
 meas tran pumped_supply avg i(vdd_pumped) from=$&settled to=$&end
+
+* A source on a net name that the oscillator lacks makes a node of its own and holds
+* nothing. Both sources must carry the nbias diode's current once en is low.
+meas tran held_source avg i(vnbias_held) from=$&settled to=$&end
+meas tran pumped_source avg i(vnbias_pumped) from=$&settled to=$&end
+if abs(held_source) < 10n or abs(pumped_source) < 10n
+  echo "Error: a source on nbias carries no current, so it does not reach the oscillator's nbias"
+  quit 1
+end
+
 meas tran built_s5 find v(xbuilt.s5) at=$&end
 meas tran held_s5 find v(xheld.s5) at=$&end
 meas tran pumped_s5 find v(xpumped.s5) at=$&end

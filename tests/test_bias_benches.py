@@ -1,6 +1,7 @@
 """The start-up, disabled-current, ladder-switch and decoupling decks on behavioural stand-ins."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -69,20 +70,28 @@ def test_disabled_reads_each_copy_on_its_own_supply(tmp_path):
     values, done = run("disabled", tmp_path, stand_in=BIAS)
     assert done.returncode == 0, done.stdout[-2000:]
     # S4, the stand-in's clock, passes 60% of vdd at 312.54 ns, the first time after 300 ns,
-    # and en then falls through vdd/2 in 0.5 ns. The built copy's nbias decays from 1 V with
+    # and en then falls through vdd/2 in 0.5 ns. The built copy's nbias decays from 2 V with
     # 1 us, and the current is averaged from 2.2 to 2.3 us.
     disabled = 313.04e-9
     start, end = 2.2e-6 - disabled, 2.3e-6 - disabled
-    mean_nbias = (math.exp(-start / 1e-6) - math.exp(-end / 1e-6)) * 1e-6 / (end - start)
-    assert values["nbias_op"] == [pytest.approx(1.0, rel=1e-3)]
+    mean_nbias = 2 * (math.exp(-start / 1e-6) - math.exp(-end / 1e-6)) * 1e-6 / (end - start)
+    assert values["nbias_op"] == [pytest.approx(2.0, rel=1e-3)]
     assert values["idd_built_na"] == [pytest.approx(10 + 20 * mean_nbias, rel=5e-4)]
-    assert values["idd_held_na"] == [pytest.approx(30.0, rel=1e-3)]
+    assert values["idd_held_na"] == [pytest.approx(50.0, rel=1e-3)]
     assert values["idd_pumped_na"] == [pytest.approx(10 + 20 * 3.3, rel=1e-3)]
-    final_nbias = math.exp(-end / 1e-6)
+    final_nbias = 2 * math.exp(-end / 1e-6)
     assert values["s5_built_pct"] == [pytest.approx((3.3 - 0.01 * final_nbias) / 3.3 * 100,
                                                     abs=1e-4)]
-    assert values["s5_held_pct"] == [pytest.approx(3.29 / 3.3 * 100, abs=1e-3)]
+    assert values["s5_held_pct"] == [pytest.approx(3.28 / 3.3 * 100, abs=1e-3)]
     assert values["s5_pumped_pct"] == [pytest.approx(99.0, abs=1e-3)]
+
+
+def test_disabled_fails_when_nbias_is_not_the_oscillators(tmp_path):
+    renamed = re.sub(r"\bnbias\b", "nbias_inner", BIAS)
+    values, done = run("disabled", tmp_path, stand_in=renamed)
+    assert done.returncode != 0
+    assert "does not reach the oscillator's nbias" in done.stdout
+    assert "idd_held_na" not in values
 
 
 def test_disabled_fails_for_a_corner_without_a_row(tmp_path):
@@ -107,11 +116,29 @@ def test_ladder_switch_compares_the_branch_with_and_without_the_switch(tmp_path)
 def test_decoupling_doubles_both_nets_of_the_second_copy_only(tmp_path):
     values, done = run("decoupling", tmp_path, stand_in=BIAS)
     assert done.returncode == 0, done.stdout[-2000:]
-    # three 1 Meg loads in parallel put 1/3 V on each net where one puts 1 V
+    # three 1 Meg loads in parallel leave 2/3 V across each net where one leaves 2 V
     assert values["freq_mhz"] == [pytest.approx(20.0, rel=1e-3)]
-    doubled = 20.0 * (1 - 0.05 * 2 / 3 - 0.02 * 2 / 3)
+    doubled = 20.0 * (1 - 0.05 * 4 / 3 - 0.02 * 4 / 3)
     assert values["freq_doubled_mhz"] == [pytest.approx(doubled, rel=1e-3)]
     assert values["shift_pct"] == [pytest.approx((doubled / 20 - 1) * 100, abs=0.02)]
+
+
+def test_decoupling_fails_when_the_cells_miss_the_bias_nets(tmp_path):
+    renamed = re.sub(r"\bnbias\b", "nbias_inner", BIAS)
+    values, done = run("decoupling", tmp_path, stand_in=renamed)
+    assert done.returncode != 0
+    assert "not a bias net of the oscillator" in done.stdout
+    assert "shift_pct" not in values
+
+
+def test_ladder_switch_and_decoupling_fail_for_a_corner_without_a_row(tmp_path):
+    for bench, figure in (("ladder_switch", "current_change_pct"), ("decoupling", "shift_pct")):
+        folder = tmp_path / bench
+        folder.mkdir()
+        values, done = run(bench, folder, corner_id=7, stand_in=BIAS)
+        assert done.returncode != 0
+        assert "no row in the trim table" in done.stdout
+        assert figure not in values
 
 
 def test_decoupling_copy_adds_as_many_cells_as_the_design_has():
