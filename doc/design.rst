@@ -1400,7 +1400,10 @@ fell at a fixed 300 ns, and there the fault below drew no more than the
 design (15.0 nA at ff, 125 C, 3.6 V with ``nbias`` held) and left S5 at
 vdd. The bench prints the mean supply current of each copy over the
 last 100 ns of a 2.3 µs run, 2 µs after ``en`` fell, and S5's level at the
-end as a share of vdd.
+end as a share of vdd. A source on a net name that the oscillator lacks
+would make a node of its own and hold nothing, so the deck fails when either
+source carries less than 10 nA over that window. With the ``nbias`` diode
+in place they carry 1.6 and 51 µA at ff, 125 C, 3.6 V.
 
 The limits are set from what the block is for. The macro spends most of its
 life with ``en`` low, so the current then must be leakage and nothing
@@ -1489,7 +1492,10 @@ copy that carries two more of each decoupling cell, hung on the copy's
 bench's window with the corner's code. The rows ``decoupling`` (tt) and
 ``decoupling_fast`` (ff, −40 C, 3.6 V) hold the shift within ±1%, the plan's
 test for enough decoupling. A test checks that the deck adds as many cells
-as ``oscillator/design.toml`` puts on each net.
+as ``oscillator/design.toml`` puts on each net, and the deck fails when the
+copy's ``nbias`` or ``pbias`` does not start between 0.5 V and 0.5 V under
+vdd. Cells hung on a net name that the oscillator lacks would load a node
+of their own, which sits at 0 V.
 
 .. list-table:: Decoupling doubled
    :header-rows: 1
@@ -1597,7 +1603,10 @@ row at the worst point, nearly five times the design's decoupling.
 
 The ladder switch and disabled-current figures come from
 ``signoff run signoff/oscillator.toml`` on commit 90056c7, and so do the
-decoupling and start-up rows. The switch, decoupling and start-up studies
+decoupling and start-up rows. The checks on the sources and cells were
+added in commit 2f5a0fd, and ``signoff sim`` of the disabled and
+decoupling benches there gave the same figures at ff, 125 C, 3.6 V, ss,
+−40 C, 3.0 V, tt and ff, −40 C, 3.6 V. The switch, decoupling and start-up studies
 with copies of the design file were written with
 ``python3 -m oscillator.schematic --design COPY --name NAME`` and run with
 ``signoff sim signoff/gate.toml BENCH --schematic -D netlist=NAME`` on the
@@ -1797,6 +1806,17 @@ The same command on a clean clone of commit 6a28a14 took 20 min 46 s, with
 1029 s for the oscillator's rows and 124 s for the tests, and the same least
 and greatest value of every row. The load on the machine's other cores during
 the run at 529c877 was not recorded, so we plan with the longer time.
+
+With the start-up, ladder switch, disabled-current and decoupling benches,
+``.ci/run`` on a clean clone of commit 4fc85c0 beside the shared folder,
+with an empty HOME and held to cores 0 and 1 with ``taskset -c 0,1``, took
+28 min 27 s. The oscillator's rows took 1484 s of that, against 1008 to
+1029 s at 6a28a14, and the 488 tests 143 s. The run logs put the new
+benches at about 245 s of wall time on the two cores (startup 100 s for 20
+runs, disabled 125 s for 8 runs of three copies, ladder switch and
+decoupling about 20 s). The rest of the difference is not explained. Other
+simulations and tests ran on cores 2 to 7 during part of that run, which
+may account for it.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The
