@@ -60,12 +60,6 @@ def test_startup_fails_on_a_clock_too_slow_for_the_run(tmp_path):
     assert "time_us" not in values
 
 
-def test_startup_fails_for_a_corner_without_a_row(tmp_path):
-    values, done = run("startup", tmp_path, corner_id=7, stand_in=STARTUP)
-    assert done.returncode != 0
-    assert "no row in the trim table" in done.stdout
-
-
 def test_disabled_reads_each_copy_on_its_own_supply(tmp_path):
     values, done = run("disabled", tmp_path, stand_in=BIAS)
     assert done.returncode == 0, done.stdout[-2000:]
@@ -84,21 +78,6 @@ def test_disabled_reads_each_copy_on_its_own_supply(tmp_path):
                                                     abs=1e-4)]
     assert values["s5_held_pct"] == [pytest.approx(3.28 / 3.3 * 100, abs=1e-3)]
     assert values["s5_pumped_pct"] == [pytest.approx(99.0, abs=1e-3)]
-
-
-def test_disabled_fails_when_nbias_is_not_the_oscillators(tmp_path):
-    renamed = re.sub(r"\bnbias\b", "nbias_inner", BIAS)
-    values, done = run("disabled", tmp_path, stand_in=renamed)
-    assert done.returncode != 0
-    assert "does not reach the oscillator's nbias" in done.stdout
-    assert "idd_held_na" not in values
-
-
-def test_disabled_fails_for_a_corner_without_a_row(tmp_path):
-    values, done = run("disabled", tmp_path, corner_id=7, stand_in=BIAS)
-    assert done.returncode != 0
-    assert "no row in the trim table" in done.stdout
-    assert "idd_built_na" not in values
 
 
 def test_ladder_switch_compares_the_branch_with_and_without_the_switch(tmp_path):
@@ -123,24 +102,6 @@ def test_decoupling_doubles_both_nets_of_the_second_copy_only(tmp_path):
     assert values["shift_pct"] == [pytest.approx((doubled / 20 - 1) * 100, abs=0.02)]
 
 
-def test_decoupling_fails_when_the_cells_miss_the_bias_nets(tmp_path):
-    renamed = re.sub(r"\bnbias\b", "nbias_inner", BIAS)
-    values, done = run("decoupling", tmp_path, stand_in=renamed)
-    assert done.returncode != 0
-    assert "not a bias net of the oscillator" in done.stdout
-    assert "shift_pct" not in values
-
-
-def test_ladder_switch_and_decoupling_fail_for_a_corner_without_a_row(tmp_path):
-    for bench, figure in (("ladder_switch", "current_change_pct"), ("decoupling", "shift_pct")):
-        folder = tmp_path / bench
-        folder.mkdir()
-        values, done = run(bench, folder, corner_id=7, stand_in=BIAS)
-        assert done.returncode != 0
-        assert "no row in the trim table" in done.stdout
-        assert figure not in values
-
-
 def test_decoupling_copy_adds_as_many_cells_as_the_design_has():
     from oscillator import schematic
 
@@ -150,3 +111,28 @@ def test_decoupling_copy_adds_as_many_cells_as_the_design_has():
         extra = [line for line in deck.splitlines() if line.startswith(f"Xextra_{net}")]
         assert len(extra) == design[f"{net}_decoupling"]["units"]
         assert all(line.split()[-1] == f"ring_oscillator_{net}_decoupling" for line in extra)
+
+
+@pytest.mark.parametrize("bench, stand_in, figure", [
+    ("startup", STARTUP, "time_us"),
+    ("disabled", BIAS, "idd_built_na"),
+    ("ladder_switch", BIAS, "current_change_pct"),
+    ("decoupling", BIAS, "shift_pct"),
+])
+def test_fails_for_a_corner_without_a_row(tmp_path, bench, stand_in, figure):
+    values, done = run(bench, tmp_path, corner_id=7, stand_in=stand_in)
+    assert done.returncode != 0
+    assert "no row in the trim table" in done.stdout
+    assert figure not in values
+
+
+@pytest.mark.parametrize("bench, message, figure", [
+    ("disabled", "does not reach the oscillator's nbias", "idd_held_na"),
+    ("decoupling", "not a bias net of the oscillator", "shift_pct"),
+])
+def test_fails_when_nbias_is_not_the_oscillators(tmp_path, bench, message, figure):
+    renamed = re.sub(r"\bnbias\b", "nbias_inner", BIAS)
+    values, done = run(bench, tmp_path, stand_in=renamed)
+    assert done.returncode != 0
+    assert message in done.stdout
+    assert figure not in values
