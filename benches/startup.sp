@@ -29,6 +29,7 @@ Adone [count5] [done] level
 
 .control
 set num_threads=1
+* analog step control as in a deck without XSPICE devices (benches/tune.sp)
 set xtrtol=7
 if @vcode[dc] < 0
   echo "Error: corner_id has no row in the trim table"
