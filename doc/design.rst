@@ -1399,7 +1399,7 @@ which a fight between them shows. In a first version of the bench ``en``
 fell at a fixed 300 ns, and there the fault below drew no more than the
 design (15.0 nA at ff, 125 C, 3.6 V with ``nbias`` held) and left S5 at
 vdd. The bench prints the mean supply current of each copy over the
-last 100 ns of a 2.3 µs run, 2 µs after ``en`` fell, and S5's level at the
+last 100 ns of a 2.3 µs run, 1.9 to 2.0 µs after ``en`` fell, and S5's level at the
 end as a share of vdd. A source on a net name that the oscillator lacks
 would make a node of its own and hold nothing, so the deck fails when either
 source carries less than 10 nA over that window. With the ``nbias`` diode
