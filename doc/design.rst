@@ -1814,11 +1814,13 @@ with an empty HOME and held to cores 0 and 1 with ``taskset -c 0,1``, took
 1029 s at 6a28a14, and the 488 tests 143 s. The run logs put the new
 benches at about 245 s of wall time on the two cores (startup 100 s for 20
 runs, disabled 125 s for 8 runs of three copies, ladder switch and
-decoupling about 20 s). Other simulations and tests ran on cores 2 to 7
-during part of that run. The same command on a clean clone of commit
-a30cc38, with nothing else running on the machine, took 22 min 59 s, with
-1164 s for the oscillator's rows and 104 s for the 492 tests, so the new
-benches cost about 2.5 min of the 60 that CI allows.
+decoupling about 20 s). The same command on clean clones of commits
+a30cc38 and 46ed0f1, with none of our other runs on the machine, took
+22 min 59 s and 28 min 6 s, with 1164 s and 1476 s for the oscillator's
+rows, 104 s and 140 s for the 492 tests, and 42 and 52 min of CPU. The
+benches were the same in both, so the spread of about a quarter comes from
+the machine and not from the design. We plan with the longer time, which
+leaves 32 of the 60 minutes that CI allows.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The
