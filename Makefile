@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all layouts schematic cosim trim-table signoff test mc cv model gate divider clean
+.PHONY: all layouts schematic cosim trim-table signoff test mc sample cv model gate divider clean
 
 all: signoff
 
@@ -57,6 +57,17 @@ mc: schematic
 	$(PYTHON) benches/mc_report.py build/mc/sim --samples $(MC_SAMPLES) \
 		--commit "$$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/mc/report.md
 	cat build/mc/report.md
+
+# random draw of instances over the generators' ranges, a DRC and LVS score outside CI
+SAMPLE_SEED := 1
+SAMPLE_COUNT := 40
+
+sample:
+	$(PYTHON) -m primitives.sample --seed $(SAMPLE_SEED) --count $(SAMPLE_COUNT) --out build/sample
+	$(PYTHON) -m primitives.build --instances build/sample/instances.toml --out build/sample
+	cd build/sample/mag && magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl > magic.log 2>&1 \
+		|| (tail -20 magic.log; exit 1)
+	signoff run build/sample/sample.toml --only drc,lvs
 
 cv:
 	$(PYTHON) benches/cv.py

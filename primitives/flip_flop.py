@@ -6,11 +6,13 @@ q low and qb high whatever the clock does.
 """
 
 from .magic import Layout
-from .mos import MosRow, check_finger
+from .mos import FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["d", "clk", "clear", "q", "qb", "vdd", "vss"]
 PARAMETERS = {"wn": float, "wp": float, "length": float}
+RANGES = {"wn": FINGER, "wp": FINGER, "length": LENGTH}
+OPTIONS = {}
 DIRECTIONS = {"d": "input", "clk": "input", "clear": "input", "q": "output", "qb": "output"}
 
 # strips as (nodes, gate nets), each a diffusion shared by its neighbours
@@ -32,6 +34,8 @@ def core(name, wn=0.42, wp=0.84, length=0.5):
     """The flip-flop without a guard ring; the n-well has its own tap."""
     check_finger(wn, "flip-flop NMOS")
     check_finger(wp, "flip-flop PMOS")
+    check_length(length, "flip-flop")
+    check_sizes("flip-flop", RANGES, wn=wn, wp=wp, length=length)
     nrow = Row([MosRow("n", wn, nodes, [(g, length) for g in gates], bulk="vss",
                        gate_side="below", prefix=f"N{i}_") for i, (nodes, gates) in enumerate(NMOS)])
     prow = Row([MosRow("p", wp, nodes, [(g, length) for g in gates], bulk="vdd",

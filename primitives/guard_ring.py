@@ -114,6 +114,14 @@ def _hvi_clear(core_layout, inner):
 
 def enclose(name, core_layout, core_subckt, kind="ptap", dnw=False):
     """Stand-alone instance: the core placed inside its own guard ring, ports in the top cell."""
+    if kind == "ntap" and core_layout.shapes_of("mvndiff"):
+        raise ValueError(f"{name}: an NTAP ring fills its inside with n-well, so it takes a core "
+                         "without NMOS devices; this one needs a PTAP ring")
+    # the n-wells inside an NTAP ring or over a deep n-well join the ring's vdd
+    wells = {nodes[3] for _, model, nodes, _ in core_subckt.devices if "pfet" in model}
+    if (kind == "ntap" or dnw) and wells - {"vdd"}:
+        raise ValueError(f"{name}: the core's n-well is on {', '.join(sorted(wells - {'vdd'}))}, "
+                         "which the ring would join to vdd")
     layout = Layout(name)
     layout.place(core_layout, 0.0, 0.0, "core")
     inner = core_layout.bbox().grow(MARGIN)
@@ -134,7 +142,8 @@ def enclose(name, core_layout, core_subckt, kind="ptap", dnw=False):
             _tie(layout, p.box, left, p.layer)
         if dnw_metal is not None and p.name == "vdd":
             if p.layer != "metal2":
-                raise ValueError("a port tied across the p-well ring must be on metal2")
+                raise ValueError(f"{name}: the deep n-well ring ties vdd across the p-well ring "
+                                 f"on metal2, and this core's vdd is on {p.layer}")
             _tie(layout, p.box, (snap(dnw_metal.x1 - METAL), dnw_metal.x1), p.layer)
         layout.port(p.name, p.layer, p.box, p.use, p.direction)
     if ring_net not in ports:

@@ -1,11 +1,13 @@
 """Static inverter for the restoring stage and the clock buffer."""
 
 from .magic import Layout
-from .mos import MosRow, check_finger
+from .mos import FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["in", "out", "vdd", "vss"]
 PARAMETERS = {"wn": float, "wp": float, "length": float, "fingers": int}
+RANGES = {"wn": FINGER, "wp": FINGER, "length": LENGTH, "fingers": (1, 8)}
+OPTIONS = {}
 
 
 def rows(wn, wp, length, fingers, prefix=""):
@@ -14,6 +16,8 @@ def rows(wn, wp, length, fingers, prefix=""):
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     check_finger(wn, "inverter NMOS")
     check_finger(wp, "inverter PMOS")
+    check_length(length, "inverter")
+    check_sizes("inverter", RANGES, wn=wn, wp=wp, length=length, fingers=fingers)
     n_nodes = [("vss", "out")[i % 2] for i in range(fingers + 1)]
     p_nodes = [("vdd", "out")[i % 2] for i in range(fingers + 1)]
     gates = [("in", length)] * fingers

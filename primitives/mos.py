@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .magic import snap, snap_up
+from .magic import GridError, on_grid, snap, snap_up
 from .rules import rule
 
 MODELS = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -22,6 +22,33 @@ def check_finger(width, where):
 def check_length(length, where):
     if length < rule("poly.13") - 1e-9:
         raise SizeError(f"{where}: gate length {length} um is under poly.13 ({rule('poly.13')} um)")
+
+
+# finger widths and lengths that every MOS generator draws, in um
+FINGER = (MIN_FINGER, 5.0)
+LENGTH = (0.5, 8.0)
+
+
+def check_sizes(where, ranges, **values):
+    """Each size against the range that its generator draws and signs off.
+
+    A range of floats is in um, whose values must lie on the 5 nm grid since a width drawn
+    snapped would not match its netlist. A range of whole numbers counts fingers or units.
+    """
+    for key, value in values.items():
+        low, high = ranges[key]
+        unit = " um" if isinstance(low, float) else ""
+        if value < low - 1e-9:
+            raise SizeError(f"{where}: {key} of {value}{unit} is under the smallest drawn, "
+                            f"{low}{unit}")
+        if value > high + 1e-9:
+            raise SizeError(f"{where}: {key} of {value}{unit} is over the largest drawn and "
+                            f"signed off, {high}{unit}")
+        if unit:
+            try:
+                on_grid(value)
+            except GridError:
+                raise SizeError(f"{where}: {key} of {value} um is off the 5 nm grid") from None
 
 
 # geometry derived from the rules
@@ -140,9 +167,10 @@ class MosRow:
 
 
 def stub(layout, terminal, y, short_end="top"):
-    """Metal1 from a terminal's mcon to height y, with a via1 to metal2 centred there.
+    """Metal1 from a terminal's mcon to height y, where the via1 of its track is centred.
 
-    A stub under the minimum length is lengthened at short_end ("top" or "bottom").
+    A stub under the minimum length is lengthened at short_end ("top" or "bottom"). The via
+    is drawn by vias(), which merges the pads of one net's columns on a track.
     """
     half = STUB / 2
     x0, x1 = snap(terminal.x - half), snap(terminal.x + half)
@@ -154,13 +182,37 @@ def stub(layout, terminal, y, short_end="top"):
         else:
             lo = snap(hi - 0.35)
     layout.rect("metal1", x0, lo, x1, hi)
-    via1(layout, terminal.x, y)
 
 
-def via1(layout, x, y):
-    """via1 with metal1 and metal2 pads that enclose it on all sides."""
+# columns of one net closer than this share one via and one pad on each metal
+MERGE = snap(VIA_PAD + max(rule("met1.2"), rule("met2.2")))
+
+
+def groups(xs):
+    """Columns of one net on one track, gathered into runs whose neighbours are under MERGE apart."""
+    out = []
+    for x in sorted(set(xs)):
+        if out and x - out[-1][-1] < MERGE - 1e-9:
+            out[-1].append(x)
+        else:
+            out.append([x])
+    return out
+
+
+def vias(layout, xs, y):
+    """via1 at every column of one net on a track at height y, one merged via for each run.
+
+    Two separate vias under MERGE apart break via.2 or leave a metal notch under met1.2 and
+    met2.2. Magic cuts a merged via into an array of via1 squares when it writes GDS.
+    """
+    for run in groups(xs):
+        via1(layout, run[0], y, run[-1])
+
+
+def via1(layout, x, y, x_end=None):
+    """via1 with metal1 and metal2 pads that enclose it on all sides, from x to x_end."""
+    x_end = x if x_end is None else x_end
     half, pad = STUB / 2, VIA_PAD / 2
     for layer in ("metal1", "metal2"):
-        layout.rect(layer, snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad))
-    layout.rect("via1", snap(x - half), snap(y - half), snap(x + half), snap(y + half))
-
+        layout.rect(layer, snap(x - pad), snap(y - pad), snap(x_end + pad), snap(y + pad))
+    layout.rect("via1", snap(x - half), snap(y - half), snap(x_end + half), snap(y + half))

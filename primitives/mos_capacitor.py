@@ -1,13 +1,15 @@
 """PMOS MOS capacitor: gate on one plate, source, drain and n-well tied to vdd or vss."""
 
 from .magic import Layout, snap
-from .mos import CONTACT, MosRow
+from .mos import CONTACT, FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rules import rule
 from .spice import Subcircuit
 
 TAP = snap(rule("licon.1") + 2 * rule("licon.7"))
 BAR = snap(rule("mcon.1") + 2 * rule("met1.5"))
 PARAMETERS = {"width": float, "length": float, "fingers": int, "well": str}
+RANGES = {"width": FINGER, "length": LENGTH, "fingers": (1, 8)}
+OPTIONS = {"well": ("vdd", "vss")}
 
 
 def _strap(layout, x0, x1, yc):
@@ -24,6 +26,9 @@ def core(name, width=0.84, length=1.0, fingers=2, well="vdd"):
         raise ValueError(f"well must be tied to 'vdd' or 'vss', not {well!r}")
     if not isinstance(fingers, int) or fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    check_finger(width, "MOS capacitor")
+    check_length(length, "MOS capacitor")
+    check_sizes("MOS capacitor", RANGES, width=width, length=length, fingers=fingers)
     row = MosRow("p", width, [well] * (fingers + 1), [("gate", length)] * fingers, bulk=well,
                  gate_side="above", prefix="C", metal=False)
     layout = Layout(name)

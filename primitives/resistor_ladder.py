@@ -4,7 +4,7 @@ import math
 
 from .guard_ring import MARGIN
 from .magic import Box, Layout, on_grid, snap
-from .mos import SizeError
+from .mos import SizeError, check_sizes
 from .rules import rule
 from .spice import Subcircuit
 
@@ -20,6 +20,8 @@ EXTRACTED_EXTRA = 0.16
 # The body is itself held to P+ poly.1a across the resistor. The kit's own cells allow
 # l = 0.50, whose 0.34 um body Magic flags.
 MIN_LENGTH = snap(rule("P+ poly.1a") + EXTRACTED_EXTRA)
+RANGES = {"segment_length": (MIN_LENGTH, 100.0), "segments": (1, 48)}
+OPTIONS = {"width": KIT_WIDTHS}
 
 END = rule("licon.1c + li.5")
 SPACING = rule("poly.2")
@@ -44,6 +46,7 @@ def check(width, segment_length, segments):
     if segment_length < MIN_LENGTH - 1e-9:
         raise SizeError(f"segment length {segment_length} um is under {MIN_LENGTH} um, a body "
                         f"of P+ poly.1a ({rule('P+ poly.1a')} um)")
+    check_sizes("resistor ladder", RANGES, segment_length=segment_length, segments=segments)
 
 
 def _strap(layout, contact):

@@ -10,7 +10,7 @@ that. A net with tracks in more than one channel gets a vertical metal3 joiner.
 from dataclasses import dataclass, field
 
 from .magic import Layout, snap
-from .mos import STUB, VIA_PAD, stub
+from .mos import STUB, VIA_PAD, stub, vias
 from .rules import rule
 from .spice import Subcircuit
 
@@ -82,7 +82,12 @@ def _draw_row(layout, row, x, y):
 
 
 def _tap(layout, row, sd, y):
-    """N-well tap beside the row, joined by li to the sources and drains on the bulk net."""
+    """N-well tap beside the row, joined by li to the sources and drains on the bulk net.
+
+    The contact runs the whole length of the strip, since Magic's LU.3 wants every P-diffusion
+    within 15 um of an n-tap contact, and the bulk columns of long-gate rows stand further
+    apart than that.
+    """
     bulk = row.segments[0].bulk
     columns = [t for t in sd if t.net == bulk]
     if not columns:
@@ -94,12 +99,15 @@ def _tap(layout, row, sd, y):
     else:
         t0 = snap(y + row.width + gap)
         t1 = snap(t0 + TAP)
-    layout.rect("mvnsd", row.x, t0, snap(row.x + row.length), t1)
+    x0, x1 = row.x, snap(row.x + row.length)
+    layout.rect("mvnsd", x0, t0, x1, t1)
     tc, half = snap((t0 + t1) / 2), rule("licon.1") / 2
+    layout.rect("mvnsc", snap(x0 + rule("licon.7")), snap(tc - half), snap(x1 - rule("licon.7")),
+                snap(tc + half))
+    layout.rect("locali", x0, snap(tc - half), x1, snap(tc + half))
     for t in columns:
-        layout.rect("mvnsc", snap(t.x - half), snap(tc - half), snap(t.x + half), snap(tc + half))
-        lo, hi = (snap(tc - half - rule("li.5")), y) if row.gate_side == "above" else \
-                 (snap(y + row.width), snap(tc + half + rule("li.5")))
+        lo, hi = (snap(tc - half), y) if row.gate_side == "above" else \
+                 (snap(y + row.width), snap(tc + half))
         layout.rect("locali", snap(t.x - half), lo, snap(t.x + half), hi)
 
 
@@ -219,7 +227,7 @@ def draw(layout, rows):
         for t in above:
             stub(layout, t, ys[t.net], short_end="top")
         for net in level:
-            _bridge(layout, sorted(t.x for t in below + above if t.net == net), ys[net])
+            vias(layout, [t.x for t in below + above if t.net == net], ys[net])
         for net, (x0, x1) in sorted(spans[i].items()):
             yc = ys[net]
             # as tall as the via pads, so that no pad leaves a notch
@@ -231,19 +239,6 @@ def draw(layout, rows):
         metal[net]["joiner"] = _joiner(layout, x, ys)
     _well(layout, rows)
     return metal
-
-
-def _bridge(layout, xs, y):
-    """Metal1 across the gap between a net's via pads that stand closer than met1.2.
-
-    Gates of a short-channel row and the sources and drains of the row below can meet one
-    track at columns under REACH apart, which leaves a notch in the net's own metal1.
-    """
-    half = VIA_PAD / 2
-    for a, b in zip(xs, xs[1:]):
-        gap = b - a - VIA_PAD
-        if 1e-9 < gap < rule("met1.2") - 1e-9:
-            layout.rect("metal1", snap(a + half), snap(y - half), snap(b - half), snap(y + half))
 
 
 def _joiners(spans):

@@ -1,11 +1,13 @@
 """Matched up and down current sources for the charge pump: a PMOS source and an NMOS sink."""
 
 from .magic import Layout
-from .mos import MosRow, check_finger, check_length
+from .mos import FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["up", "down", "pbias", "nbias", "vdd", "vss"]
 PARAMETERS = {"width": float, "length": float, "units": int}
+RANGES = {"width": FINGER, "length": LENGTH, "units": (1, 8)}
+OPTIONS = {}
 
 
 def nodes(rail, drain, units):
@@ -31,6 +33,7 @@ def rows(width, length, units, prefix=""):
         raise ValueError(f"units must be a whole number of at least 1, not {units!r}")
     check_finger(width, "source pair")
     check_length(length, "source pair")
+    check_sizes("source pair", RANGES, width=width, length=length, units=units)
     nrow = strip("n", width, length, units, prefix + "N")
     prow = strip("p", width, length, units, prefix + "P")
     return [Row([nrow]), Row([prow], tap=True)]

@@ -5,18 +5,24 @@ rail when the ring is stopped (review R2-3).
 """
 
 from .magic import Layout
-from .mos import MosRow, check_finger
+from .mos import FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["in", "out", "pbias", "nbias", "vdd", "vss"]
 PARAMETERS = {"wn": float, "wp": float, "length": float, "starve_n": float, "starve_p": float,
               "enable_pull": bool}
+RANGES = {"wn": FINGER, "wp": FINGER, "length": LENGTH, "starve_n": LENGTH, "starve_p": LENGTH}
+OPTIONS = {"enable_pull": (False, True)}
 
 
 def core(name, wn=0.42, wp=0.42, length=0.5, starve_n=1.0, starve_p=1.0, enable_pull=False):
     """The stage without a guard ring. Every device has two fingers; the NMOS bulk is the substrate."""
     check_finger(wn, "starving NMOS")
     check_finger(wp, "starving PMOS")
+    for key, value in (("length", length), ("starve_n", starve_n), ("starve_p", starve_p)):
+        check_length(value, f"starved inverter {key}")
+    check_sizes("starved inverter", RANGES, wn=wn, wp=wp, length=length, starve_n=starve_n,
+                starve_p=starve_p)
     if enable_pull:
         # series NMOS on en, so that the starving NMOS cannot fight the pull (review R3-2)
         n_nodes = ["vss", "nmid", "nen", "out", "nen", "nmid", "vss"]

@@ -1,7 +1,7 @@
 """Binary-weighted PMOS mirror bank with a series PMOS switch on each group."""
 
 from .magic import Layout
-from .mos import MosRow, check_finger, check_length
+from .mos import FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rows import Row, RoutingError, draw, label_ports
 from .spice import Subcircuit
 from .units import add_devices, arrange, fold, strip
@@ -10,6 +10,11 @@ BITS = 4
 PORTS = ["pref", "out"] + [f"trim{k}_n" for k in range(BITS)] + ["vdd"]
 PARAMETERS = {"width": float, "length": float, "base": int, "reference": int,
               "switch_width": float, "switch_length": float, "units_per_row": int}
+# A switch longer than 2 um can widen the switch row so far past a narrow unit array that
+# its diffusion stands over 15 um from the units' n-tap (LU.3).
+RANGES = {"width": FINGER, "length": LENGTH, "base": (1, 64), "reference": (1, 64),
+          "switch_width": FINGER, "switch_length": (LENGTH[0], 2.0), "units_per_row": (2, 16)}
+OPTIONS = {}
 
 
 def _whole(value, least, what):
@@ -36,6 +41,9 @@ def core(name, width=0.42, length=4.0, base=16, reference=16, switch_width=0.84,
     check_length(length, "trim bank unit")
     check_finger(switch_width, "trim bank switch")
     check_length(switch_length, "trim bank switch")
+    check_sizes("trim bank", RANGES, width=width, length=length, base=base, reference=reference,
+                switch_width=switch_width, switch_length=switch_length,
+                units_per_row=units_per_row)
     groups = [("pref", reference), ("out", base)] + [(f"group{k}", 2 ** k) for k in range(BITS)]
     rows = fold(arrange(groups), units_per_row // 2, "vdd")
     stack = [Row([strip("p", width, length, slots, "pref", "vdd", f"U{r}_")], tap=True)
