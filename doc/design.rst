@@ -37,7 +37,17 @@ leave 0.51 µm between them share a track. A net with tracks in more than one
 channel is joined by a vertical metal3 wire. The rows are spaced by the
 diffusion, poly and well rules or by the tracks that their channel needs,
 whichever is larger. The PMOS rows share one n-well, and a PMOS row can carry
-an n-well tap strip that is joined by li to its sources on the bulk net.
+an n-well tap strip that is joined by li to its sources on the bulk net. The
+strip is contacted along its whole length, since Magic's LU.3 wants every
+P-diffusion within 15 µm of an n-tap contact, and in a row of long gates the
+sources on the bulk net stand further apart than that.
+
+Columns of one net that meet their track less than 0.46 µm apart (a via pad
+and met2.2) share one via1, drawn across all of them, which Magic cuts into an
+array of squares when it writes GDS. Drawn one to a column, such vias broke
+via.2 when they stood 0.26 to 0.32 µm apart, as in starved inverters whose
+inverter and starving lengths put the NMOS and PMOS out columns that close.
+Every generator that draws rows goes through this code.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -128,15 +138,17 @@ Stand-alone instances
 Each instance in ``primitives/instances.toml`` is a core placed inside its own
 guard ring, with the ports labelled again in the top cell. A core's vss (or
 vdd in an NTAP ring) is run sideways onto the ring's metal. Each cell is
-signed off at the sizes that the oscillator is expected to use and at the
-small end of its generator's range. The instances are signed off by
-``signoff run signoff/primitives.toml``, which ran DRC in Magic and in the
-KLayout deck, LVS with device sizes and extraction, the rows below on the
-extracted netlists at tt, ss at 3.0 V and 125 C and ff at 3.6 V and −40 C, and
-the five faults. It ended in SIGNOFF PASS at commit 0f64acf, and the areas and
-wiring capacitances below are that run's figures. The run at commit 4ea7ef0
-gave the same figures for every instance that both runs share, except the
-trim bank and the ladder, which have since grown to the oscillator's sizes.
+signed off at the sizes that the oscillator is expected to use and at both
+ends of its generator's range (see Generator ranges). Four more starved
+inverters put the out columns of the NMOS and PMOS rows close together on one
+track. The instances are signed off by ``signoff run signoff/primitives.toml``,
+which ran DRC in Magic and in the KLayout deck, LVS with device sizes and
+extraction, the rows below on the extracted netlists at tt, ss at 3.0 V and
+125 C and ff at 3.6 V and −40 C, and the five faults. It ended in SIGNOFF PASS
+on a clean clone of commit 73baaab, and the areas and wiring capacitances
+below are that run's figures. Against the run at commit 0f64acf the areas of
+the instances that both runs share agree to 0.1 µm², and their wiring grew by
+up to 0.7 fF (3.1 fF in the trim bank) with the li along each n-well tap.
 
 .. list-table:: Instances
    :header-rows: 1
@@ -150,17 +162,17 @@ trim bank and the ladder, which have since grown to the oscillator's sizes.
      - stage, W 0.42 µm, L 0.5 µm, starving L 1.0 µm
      - PTAP
      - 51.1
-     - 7.6
+     - 7.9
    * - starved_inverter_dnw
      - the same stage
      - PTAP in a deep n-well
      - 115.9
-     - 31.7
+     - 32.0
    * - starved_inverter_pull
      - the same stage with the enable pull and series NMOS
      - PTAP
      - 68.9
-     - 11.7
+     - 12.0
    * - mos_capacitor_vdd
      - 2 × 0.84/1.0 µm, well at vdd
      - NTAP, n-well filled
@@ -175,27 +187,47 @@ trim bank and the ladder, which have since grown to the oscillator's sizes.
      - 0.42/0.42 µm, L 1.0 µm, one finger
      - PTAP
      - 23.2
-     - 2.4
+     - 2.5
    * - inverter_buffer
      - 0.84/1.68 µm, L 0.5 µm, two fingers
      - PTAP
      - 32.6
-     - 4.4
+     - 4.5
    * - inverter_smallest
      - 0.42/0.42 µm, L 0.5 µm, one finger
      - PTAP
      - 20.5
-     - 2.2
+     - 2.3
    * - flip_flop
      - NMOS 0.42 µm, PMOS 0.84 µm, L 0.5 µm
      - PTAP
      - 153.1
-     - 37.1
+     - 37.7
    * - flip_flop_smallest
      - 0.42 µm both, L 0.5 µm
      - PTAP
-     - 150.4
-     - 35.9
+     - 150.3
+     - 36.6
+   * - source_pair
+     - 2 units of 0.84/2.0 µm each side
+     - PTAP in a deep n-well
+     - 177.4
+     - 44.5
+   * - source_pair_small
+     - 1 unit of 0.42/0.5 µm each side
+     - PTAP in a deep n-well
+     - 97.9
+     - 24.0
+   * - resistor_ladder
+     - 24 segments of 0.35 × 49.5 µm
+     - PTAP
+     - 868.0
+     - 14.7
+   * - resistor_ladder_small
+     - 1 segment of 0.35 × 0.51 µm
+     - PTAP
+     - 18.5
+     - 1.5
    * - current_mirror_n
      - NMOS 0.42/1.0 µm, ratios [2, 2]
      - PTAP
@@ -230,37 +262,112 @@ trim bank and the ladder, which have since grown to the oscillator's sizes.
      - PMOS 0.42/2.0 µm, the diode alone
      - NTAP
      - 59.4
-     - 10.4
+     - 10.3
    * - trim_bank
      - 0.42/4.0 µm units, reference 32, B 16, switches 0.84/0.5 µm
      - NTAP
      - 1018.0
-     - 243.3
+     - 246.4
    * - trim_bank_small
      - 0.42/0.5 µm units, reference 1, B 1, switches 0.42/0.5 µm
      - NTAP
      - 113.3
-     - 34.4
-   * - source_pair
-     - 2 units of 0.84/2.0 µm each side
-     - PTAP in a deep n-well
-     - 177.4
-     - 44.2
-   * - source_pair_small
-     - 1 unit of 0.42/0.5 µm each side
-     - PTAP in a deep n-well
-     - 97.9
-     - 23.9
-   * - resistor_ladder
-     - 24 segments of 0.35 × 49.5 µm
+     - 34.9
+   * - starved_inverter_case_a
+     - stage with the pull, NMOS 1.31 µm, PMOS 1.915 µm, L 1.15 µm, starving NMOS 3.715 µm, PMOS 0.5 µm
      - PTAP
-     - 868.0
-     - 14.7
-   * - resistor_ladder_small
-     - 1 segment of 0.35 × 0.51 µm
+     - 159.2
+     - 19.2
+   * - starved_inverter_case_b
+     - stage, NMOS 1.325 µm, PMOS 1.62 µm, L 0.68 µm, starving NMOS 1.605 µm, PMOS 1.92 µm (out columns 0.315 µm apart)
      - PTAP
-     - 18.5
-     - 1.5
+     - 85.9
+     - 12.0
+   * - starved_inverter_gap_029
+     - case A with the starving NMOS at 2.44 µm (out columns 0.29 µm apart)
+     - PTAP
+     - 136.2
+     - 18.4
+   * - starved_inverter_gap_040
+     - case A with the starving NMOS at 2.33 µm (out columns 0.40 µm apart)
+     - PTAP
+     - 134.2
+     - 18.3
+   * - starved_inverter_smallest
+     - stage, W 0.42 µm, L 0.5 µm, starving L 0.5 µm
+     - PTAP
+     - 44.8
+     - 7.0
+   * - starved_inverter_largest
+     - stage with the pull, W 5 µm, L 8 µm, starving L 8 µm
+     - PTAP in a deep n-well
+     - 1098.8
+     - 292.0
+   * - mos_capacitor_smallest
+     - 1 × 0.42/0.5 µm, well at vss
+     - PTAP
+     - 15.6
+     - 0.3
+   * - mos_capacitor_largest
+     - 8 × 5/8 µm, well at vdd
+     - NTAP, n-well filled
+     - 616.8
+     - 105.0
+   * - inverter_largest
+     - 5/5 µm, L 8 µm, eight fingers
+     - PTAP
+     - 1002.4
+     - 121.0
+   * - flip_flop_largest
+     - 5 µm both, L 8 µm
+     - PTAP
+     - 1691.3
+     - 234.0
+   * - source_pair_largest
+     - 8 units of 5/8 µm each side
+     - PTAP in a deep n-well
+     - 1703.1
+     - 432.8
+   * - resistor_ladder_largest
+     - 48 segments of 5.73 × 100 µm
+     - PTAP
+     - 30641.4
+     - 147.9
+   * - resistor_ladder_069
+     - 3 segments of 0.69 × 5 µm
+     - PTAP
+     - 55.1
+     - 3.0
+   * - resistor_ladder_141
+     - 3 segments of 1.41 × 5 µm
+     - PTAP
+     - 80.4
+     - 3.9
+   * - resistor_ladder_285
+     - 3 segments of 2.85 × 5 µm
+     - PTAP
+     - 131.0
+     - 5.7
+   * - current_mirror_n_largest
+     - NMOS 5/8 µm, ratios [8, 8, 8, 8]
+     - PTAP
+     - 2482.9
+     - 237.8
+   * - current_mirror_p_largest
+     - PMOS 5/8 µm, ratios [8, 8, 8, 8]
+     - NTAP
+     - 2662.2
+     - 569.3
+   * - trim_bank_largest
+     - 5/8 µm units, reference 64, B 64, switches 5/2 µm, 16 units a row
+     - NTAP
+     - 10128.6
+     - 1824.2
+   * - trim_bank_narrow
+     - 0.42/0.6 µm units, reference 1, B 1, switches 5/2 µm, 2 units a row
+     - PTAP
+     - 371.9
+     - 66.5
 
 The trim bank alone is 1018 µm² against the 800 µm² that the budget gives the
 mirrors and the bank together. Its area is set by the channels between its
@@ -268,6 +375,85 @@ rows more than by its 106 µm² of unit gate. It grew from 806 µm² when the
 reference went from 16 to 32 units, which halves the bank's current for the
 same reference current (see Oscillator schematic). In the oscillator the cores
 share rings, so the stand-alone areas are an upper bound.
+
+Generator ranges
+----------------
+
+Each generator draws the sizes in the table below and refuses any other with
+a message that names the size and the limit. A size in µm must also lie on
+the 5 nm grid, since a width drawn snapped would not match its netlist. The
+lower limits are those of the rules and the models (a 0.42 µm finger, a
+0.5 µm gate, a 0.51 µm ladder segment), and the upper limits cover the
+oscillator's sizes with room for the PLL release. The limits are ``RANGES``
+and ``OPTIONS`` in each generator's module, and a test holds
+``primitives/instances.toml`` to an instance at each end of each range and
+at each option.
+
+.. list-table:: Generator ranges
+   :header-rows: 1
+
+   * - Generator
+     - Sizes
+     - Options
+   * - ``starved_inverter``
+     - ``wn`` and ``wp`` 0.42 to 5 µm, inverter and starving lengths 0.5 to
+       8 µm
+     - ``enable_pull``
+   * - ``mos_capacitor``
+     - width 0.42 to 5 µm, length 0.5 to 8 µm, 1 to 8 fingers
+     - well at vdd or vss
+   * - ``inverter``
+     - ``wn`` and ``wp`` 0.42 to 5 µm, length 0.5 to 8 µm, 1 to 8 fingers
+     -
+   * - ``flip_flop``
+     - ``wn`` and ``wp`` 0.42 to 5 µm, length 0.5 to 8 µm
+     -
+   * - ``source_pair``
+     - width 0.42 to 5 µm, length 0.5 to 8 µm, 1 to 8 units
+     -
+   * - ``current_mirror``
+     - width 0.42 to 5 µm, length 0.5 to 8 µm, 1 to 8 units in each entry,
+       up to 3 outputs
+     - NMOS or PMOS
+   * - ``trim_bank``
+     - unit width 0.42 to 5 µm and length 0.5 to 8 µm, B and reference units
+       1 to 64, switch width 0.42 to 5 µm and length 0.5 to 2 µm, an even
+       2 to 16 units a row
+     -
+   * - ``resistor_ladder``
+     - segment length 0.51 to 100 µm, 1 to 48 segments
+     - width of one of the kit's cells, 0.35, 0.69, 1.41, 2.85 or 5.73 µm
+   * - ``guard_ring``
+     -
+     - PTAP, PTAP in a deep n-well, NTAP
+
+Some sizes inside these ranges cannot be drawn, and the generators refuse
+them too. A trim bank whose gate columns would meet the source and drain
+columns of the row below cannot be routed. With two units a row that happens
+under 0.6 µm, and the message asks for a longer unit or another count a row.
+The switch length stops at 2 µm because a longer switch widens the switch row
+so far past a narrow unit array that its diffusion stands over 15 µm from the
+units' n-tap (LU.3). The rings refuse what they would short. An NTAP ring
+fills its inside with n-well, so it takes no core with NMOS devices. An NTAP
+ring or a deep n-well joins every n-well inside to vdd, so neither takes a
+MOS capacitor with its well on vss, and the deep n-well ring ties vdd across
+the p-well ring on metal2, so it takes no core whose vdd is on metal1.
+
+The starved inverter showed the same-net via collision first. A sweep of the
+gap between its out columns from 0.20 to 0.50 µm in 10 nm steps, with and
+without the pull (62 instances added to a copy of ``instances.toml`` and run
+through ``signoff run signoff/primitives.toml --only drc,lvs``), failed via.2
+in Magic and KLayout from 0.27 to 0.31 µm in both kinds at commit 8f6cc9b.
+Case A of the random draw that found the fault, and the gap of 0.40 µm, were
+already clean there, because a metal1 bridge added at commit ad2b0ea closed
+the met1.2 notch between such pads. At commit 73baaab all 62 were clean.
+
+``make sample`` draws 40 instances at random over these ranges
+(``primitives/sample.py``, seed ``SAMPLE_SEED``), builds them and runs DRC
+and LVS on them. It is a score and not a gate. Seeds 1 to 10 at commit
+73baaab gave 400 instances, all clean in DRC and LVS, and 26 draws that the
+generators refused, 25 MOS capacitors in rings that join their well to vdd
+or tie vdd on metal2, and one trim bank that could not be routed.
 
 Stage bench
 -----------
@@ -1782,6 +1968,9 @@ Run times
 At commit 4ea7ef0, ``signoff run signoff/primitives.toml`` took 20 s on this machine's 8 cores
 and 60 s held to two cores with ``taskset -c 0,1``, with its 21 instances,
 its 27 rows and 30 mismatch samples, and its five fault runs.
+At commit 73baaab, with 42 instances, the same command on a clean clone took
+34 s on the 8 cores and 81 s held to two cores, where signoff gave 22 s to DRC
+and 27 s to extraction.
 
 The oscillator's sign-off on the schematic runs 165 ngspice runs with
 460 µs of transient between them (trim 382 µs in 55 runs, search 47 µs in 30,

@@ -12,7 +12,7 @@ from layout_reader import read  # noqa: E402
 from primitives import (build, current_mirror, flip_flop, guard_ring, inverter,  # noqa: E402
                         mos_capacitor, resistor_ladder, sample, source_pair,
                         starved_inverter, trim_bank)
-from primitives.mos import MERGE, SizeError, groups  # noqa: E402
+from primitives.mos import MERGE, SizeError, check_sizes, groups  # noqa: E402
 from primitives.rows import RoutingError  # noqa: E402
 
 INSTANCES = tomllib.loads((ROOT / "primitives" / "instances.toml").read_text())
@@ -142,6 +142,20 @@ def test_mirror_refuses_a_count_and_an_output_over_the_largest():
         current_mirror.core("x", ratios=[1, high + 1])
     with pytest.raises(SizeError, match="outputs of 4 is over"):
         current_mirror.core("x", ratios=[1, 1, 1, 1, 1])
+
+
+def test_sizes_at_each_end_pass_and_just_past_fail():
+    ranges = {"width": (0.42, 5.0), "units": (1, 8)}
+    check_sizes("cell", ranges, width=0.42, units=1)
+    check_sizes("cell", ranges, width=5.0, units=8)
+    for key, value, word in (("width", 0.415, "under"), ("width", 5.005, "over"),
+                             ("units", 0, "under"), ("units", 9, "over")):
+        with pytest.raises(SizeError, match=f"cell: {key} of {value}.* is {word}"):
+            check_sizes("cell", ranges, **{key: value})
+    with pytest.raises(KeyError):
+        check_sizes("cell", ranges, height=1.0)
+    with pytest.raises(TypeError):
+        check_sizes("cell", ranges, width="wide")
 
 
 def test_a_size_off_the_grid_is_refused():

@@ -38,6 +38,7 @@ Several studies run outside CI, and their results are in `doc/design.rst` and
 | `make gate` | the schematic at the centre code at the two extremes and at codes 0 and 15 at every corner |
 | `make divider` | the transistor divider beside an XSPICE divider at codes 0, 8 and 15 |
 | `make cv` | the MOS capacitor's C–V curve at tt, ss and ff |
+| `make sample` | 40 stand-alone instances drawn at random over the generators' ranges, through DRC and LVS (`SAMPLE_SEED=N` for another draw) |
 | `python3 benches/ladder_tc.py` | the high_po and xhigh_po segments' resistance over temperature beside the kit's coefficients |
 
 ## Tools
@@ -59,7 +60,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | Path | Contents |
 |---|---|
-| `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances) |
+| `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances), and `sample.py` (the random draw) |
 | `oscillator/` | the oscillator's sizes (`design.toml`), its schematic generator, the hand model, and the trim table (`trim_table.spice`) with its generator |
 | `rtl/` | the trim register |
 | `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the oscillator's sign-off benches (tune, spread, search, trim, start-up, ladder switch, disabled current, decoupling) with the zero-crossing count, its gate, d_cosim and divider reference decks, and the C–V study |
