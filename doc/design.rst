@@ -2011,6 +2011,16 @@ benches were the same in both, so the spread of about a quarter comes from
 the machine and not from the design. We plan with the longer time, which
 leaves 32 of the 60 minutes that CI allows.
 
+The same command on a clean clone of commit c955740, held to cores 0 and 1,
+took 57 min 46 s, with 3015 s for the oscillator's rows and 239 s for the 584
+tests. The machine ran at about half its earlier speed that day.
+``signoff run signoff/primitives.toml`` on that clone took 67 s on the 8
+cores against 34 s at 73baaab, and one mismatch run of the trim bench took
+58 s alone on one core and the same with a second copy on the other core, so
+the two cores did not slow each other. At that speed CI leaves 2 of its 60
+minutes, and the oscillator's benches must get cheaper before the extracted
+oscillator's runs are added.
+
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The
 tests took 250 s of that, most of it in the d_cosim deck's three runs and the
