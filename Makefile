@@ -5,11 +5,20 @@ PYTHON ?= python3
 
 all: signoff
 
-layouts: build/mag/.done
+layouts: build/mag/.done build/mag/.bias_core
 
+# Magic's erase keeps the subcells of a cell that it loads from disk, so old views go first.
 build/mag/.done: $(wildcard primitives/*.py) primitives/instances.toml
+	rm -f build/mag/*.mag
 	$(PYTHON) -m primitives.build --out build
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) build.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@touch $@
+
+build/mag/.bias_core: build/mag/.done $(wildcard oscillator/*.py) oscillator/design.toml
+	rm -f build/mag/bias_core*.mag
+	$(PYTHON) -m oscillator.bias_core --out build
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) bias_core.build.tcl > bias_core.log 2>&1 \
+		|| (tail -20 bias_core.log; exit 1)
 	@touch $@
 
 schematic: build/spice/ring_oscillator.spice
@@ -39,6 +48,7 @@ build/trim_table/trim_table.spice: build/spice/ring_oscillator.spice benches/sea
 
 signoff: layouts trim-table
 	signoff run signoff/primitives.toml
+	signoff run signoff/bias_core.toml
 	signoff run signoff/oscillator.toml
 
 test: layouts schematic cosim
@@ -98,3 +108,32 @@ gate: schematic
 
 clean:
 	rm -rf build
+
+# trim steps under mismatch on the schematic, as built and with the bank units at
+# L = 4 um as they were before review R4-2, outside CI
+.PHONY: bank-study
+BANK_SAMPLES := 300
+BANK_STUDY := build/bank_study
+
+# signoff sim exits non-zero when a row misses. The report still has to be written then,
+# and it fails by itself on any run that left no figures.
+bank-study: build/mag/.bias_core
+	rm -rf $(BANK_STUDY)
+	mkdir -p $(BANK_STUDY)/l8 $(BANK_STUDY)/l4
+	sed '/^\[bank\]/,/^\[/ s/^length = .*/length = 4.0/' oscillator/design.toml > $(BANK_STUDY)/l4/design.toml
+	grep -q '^length = 4.0$$' $(BANK_STUDY)/l4/design.toml
+	$(PYTHON) -m oscillator.bias_core --design $(BANK_STUDY)/l4/design.toml --out $(BANK_STUDY)/l4
+	sed -e 's#"build/spice/#"$(BANK_STUDY)/l4/spice/#' \
+		-e 's#"python3 benches/bias_core.py"#"python3 benches/bias_core.py --design $(BANK_STUDY)/l4/design.toml"#' \
+		signoff/bias_core.toml > $(BANK_STUDY)/l4/bias_core.toml
+	grep -q -- '--design' $(BANK_STUDY)/l4/bias_core.toml
+	for variant in l8 l4; do \
+		config=signoff/bias_core.toml; design=oscillator/design.toml; \
+		if [ $$variant = l4 ]; then config=$(BANK_STUDY)/l4/bias_core.toml; design=$(BANK_STUDY)/l4/design.toml; fi; \
+		signoff sim $$config bias --schematic --samples $(BANK_SAMPLES) --corner tt --at vdd=3.3 \
+			--at temp=27 --out $(BANK_STUDY)/$$variant/sim > $(BANK_STUDY)/$$variant/sim.txt \
+			|| echo "signoff sim exited with $$?, see $(BANK_STUDY)/$$variant/sim.txt"; \
+		$(PYTHON) benches/bank_study.py $(BANK_STUDY)/$$variant/sim --samples $(BANK_SAMPLES) \
+			--design $$design > $(BANK_STUDY)/$$variant/report.md || exit 1; \
+	done
+	cat $(BANK_STUDY)/l8/report.md $(BANK_STUDY)/l4/report.md

@@ -13,15 +13,13 @@ Vdd vdd 0 {vdd}
 Xdut vdd 0 en trim0 trim1 trim2 trim3 clk ring_oscillator
 Cload clk 0 70f
 
-* The copy carries two more of each decoupling cell of the schematic, as many as
-* oscillator/design.toml puts on each net, so its decoupling is twice as large.
+* The bias core carries one decoupling capacitor on each net, so one more of each on the
+* copy doubles its decoupling.
 Vdd_doubled vdd_doubled 0 {vdd}
 Xdoubled vdd_doubled 0 en trim0 trim1 trim2 trim3 clk_doubled ring_oscillator
 Cload_doubled clk_doubled 0 70f
-Xextra_nbias0 xdoubled.nbias 0 ring_oscillator_nbias_decoupling
-Xextra_nbias1 xdoubled.nbias 0 ring_oscillator_nbias_decoupling
-Xextra_pbias0 xdoubled.pbias vdd_doubled ring_oscillator_pbias_decoupling
-Xextra_pbias1 xdoubled.pbias vdd_doubled ring_oscillator_pbias_decoupling
+Xextra_nbias xdoubled.nbias 0 ring_oscillator_bias_core_nbias_decoupling
+Xextra_pbias xdoubled.pbias vdd_doubled ring_oscillator_bias_core_pbias_decoupling
 
 * settled bias, rings released from S1 low
 .ic v(xdut.s1)=0 v(xdoubled.s1)=0

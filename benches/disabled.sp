@@ -20,11 +20,14 @@ Vdd_pumped vdd_pumped 0 {vdd}
 Xpumped vdd_pumped 0 en_pumped trim0 trim1 trim2 trim3 clk_pumped ring_oscillator
 Cload_pumped clk_pumped 0 70f
 
-* Each en falls at the first rise of its own copy's S4 past 60% of vdd after the time
-* fall. S5's pull-down is then on as the pull takes over, the phase in which a fight
-* between them shows (review R3-2). The trip node latches on a capacitor.
+* Each en falls once its own copy's S4 is above 60% of vdd after the time fall. S5's
+* pull-down is then on as the pull takes over, the phase in which a fight between them
+* shows (review R3-2). The trip node latches on a capacitor, and it keeps charging once
+* it has begun, since S4 may fall again before en is down and would leave the copy
+* half enabled.
 .subckt trip s4 en
-Bcharge 0 charged I = (time > {fall}) * (v(s4) > {0.6 * vdd}) * (v(charged) < 1) * 1m
+Bcharge 0 charged I = ((time > {fall}) * (v(s4) > {0.6 * vdd}) + (v(charged) > 0.01) > 0)
++ * (v(charged) < 1) * 1m
 Ccharge charged 0 1p
 Rcharge charged 0 1e12
 Ben en 0 V = {vdd} * (1 - min(v(charged), 1))

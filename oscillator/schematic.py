@@ -5,16 +5,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from primitives import build, current_mirror, flip_flop, inverter, mos_capacitor, resistor_ladder
-from primitives import starved_inverter, trim_bank
+from oscillator import bias_core
+from primitives import build, flip_flop, inverter, mos_capacitor, starved_inverter
 from primitives.spice import Subcircuit
 
 NAME = "ring_oscillator"
 PORTS = ["vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "clk"]
 DESIGN = Path(__file__).with_name("design.toml")
 STAGES = 5
-NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
-PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # keys of each block in design.toml, with their kinds
 BLOCKS = {
@@ -76,12 +74,6 @@ def read(path=DESIGN):
         raise DesignError(f"design: {error}") from None
 
 
-def _fingers(top, name, model, drain, gate, source, bulk, block):
-    for k in range(block["fingers"]):
-        top.device(f"{name}{k}", model, [drain, gate, source, bulk], w=block["width"],
-                   l=block["length"])
-
-
 def subcircuit(design, pll=False, name=NAME):
     """The oscillator as one subcircuit.
 
@@ -100,39 +92,13 @@ def subcircuit(design, pll=False, name=NAME):
     for k in range(4):
         top.instance(f"trim_inverter{k}", logic, [f"trim{k}", f"trim{k}_n", "vdd", "vss"])
 
-    # reference, ladder and bank
-    diode_net = "nbias_diode" if pll else "nbias"
-    bank = child("bank", trim_bank, **d["bank"])
-    top.instance("bank", bank, ["pref", diode_net] + [f"trim{k}_n" for k in range(4)] + ["vdd"])
-    _fingers(top, "ladder_switch", PMOS, "ladder_top", "en_n", "pref", "vdd", d["ladder_switch"])
-    ladder = child("ladder", resistor_ladder, **d["ladder"])
-    top.instance("ladder", ladder, ["ladder_top", "vss", "vss"])
-
-    # nbias diode, the feed of the pbias diode and its enable switch and pull
-    block = d["nbias_diode"]
-    ndiode = child("nbias_diode", current_mirror, kind="n", width=block["width"],
-                   length=block["length"], ratios=[block["units"]])
-    top.instance("nbias_diode", ndiode, [diode_net, "vss"])
-    block = d["pbias_feed"]
-    for k in range(block["units"]):
-        top.device(f"pbias_feed{k}", NMOS, ["feed", "nbias", "vss", "vss"], w=block["width"],
-                   l=block["length"])
-    _fingers(top, "feed_switch", NMOS, "pbias", "en", "feed", "vss", d["feed_switch"])
-    block = d["pbias_diode"]
-    pdiode = child("pbias_diode", current_mirror, kind="p", width=block["width"],
-                   length=block["length"], ratios=[block["units"]])
-    top.instance("pbias_diode", pdiode, ["pbias", "vdd"])
-    _fingers(top, "pbias_pull", PMOS, "pbias", "en", "vdd", "vdd", d["pbias_pull"])
-
-    # bias decoupling
-    for net, rail in (("nbias", "vss"), ("pbias", "vdd")):
-        block = dict(d[f"{net}_decoupling"])
-        units = block.pop("units")
-        if block["well"] != rail:
-            raise DesignError(f"design: {net} is decoupled to {rail}, so its well must be {rail}")
-        capacitor = child(f"{net}_decoupling", mos_capacitor, **block)
-        for k in range(units):
-            top.instance(f"{net}_decoupling{k}", capacitor, [net, rail])
+    # reference, ladder, bank, the nbias and pbias diodes and their decoupling
+    try:
+        core = bias_core.core(f"{name}_bias_core", d, pll=pll)[1]
+    except ValueError as error:
+        raise DesignError(str(error)) from None
+    top.instance("bias_core", core, ["vdd", "vss", "en", "en_n"] + [f"trim{k}_n" for k in range(4)]
+                 + ["nbias", "pbias"])
 
     # ring; S5 is held at vdd while en is low
     stage = child("stage", starved_inverter, **d["stage"], enable_pull=False)

@@ -23,13 +23,13 @@ def _whole(value, least, what):
                          f"not {value!r}")
 
 
-def core(name, width=0.42, length=4.0, base=16, reference=16, switch_width=0.84,
-         switch_length=0.5, units_per_row=4):
-    """The bank without a guard ring; each row of units has its own n-well tap.
+def rows(width=0.42, length=4.0, base=16, reference=16, switch_width=0.84, switch_length=0.5,
+         units_per_row=4, out="out"):
+    """Unit rows with the reference diode among them, then the switch row, bottom to top.
 
     The switches conduct while their gates are low, so the trim inputs are active-low and out
-    carries (base + code) units of the reference current, trim3_n being the MSB. The reference
-    diode sits in the same array, and the units are folded into rows in a point-symmetric order.
+    carries (base + code) units of the reference current, trim3_n being the MSB. The units are
+    folded into rows in a point-symmetric order.
     """
     _whole(base, 1, "the base units")
     _whole(reference, 1, "the reference units")
@@ -44,16 +44,23 @@ def core(name, width=0.42, length=4.0, base=16, reference=16, switch_width=0.84,
     check_sizes("trim bank", RANGES, width=width, length=length, base=base, reference=reference,
                 switch_width=switch_width, switch_length=switch_length,
                 units_per_row=units_per_row)
-    groups = [("pref", reference), ("out", base)] + [(f"group{k}", 2 ** k) for k in range(BITS)]
-    rows = fold(arrange(groups), units_per_row // 2, "vdd")
+    groups = [("pref", reference), (out, base)] + [(f"group{k}", 2 ** k) for k in range(BITS)]
+    folded = fold(arrange(groups), units_per_row // 2, "vdd")
     stack = [Row([strip("p", width, length, slots, "pref", "vdd", f"U{r}_")], tap=True)
-             for r, slots in enumerate(rows)]
+             for r, slots in enumerate(folded)]
     # switches share their drains on out, gates above
-    switches = [MosRow("p", switch_width, [f"group{k}", "out", f"group{k + 1}"],
+    switches = [MosRow("p", switch_width, [f"group{k}", out, f"group{k + 1}"],
                        [(f"trim{k}_n", switch_length), (f"trim{k + 1}_n", switch_length)],
                        bulk="vdd", gate_side="above", prefix=f"S{k}_")
                 for k in range(0, BITS, 2)]
     stack.append(Row(switches))
+    return stack
+
+
+def core(name, width=0.42, length=4.0, base=16, reference=16, switch_width=0.84,
+         switch_length=0.5, units_per_row=4):
+    """The bank without a guard ring; each row of units has its own n-well tap."""
+    stack = rows(width, length, base, reference, switch_width, switch_length, units_per_row)
     layout = Layout(name)
     try:
         metal = draw(layout, stack)

@@ -1,4 +1,4 @@
-"""The start-up, disabled-current, ladder-switch and decoupling decks on behavioural stand-ins."""
+"""The start-up, disabled-current and decoupling decks on behavioural stand-ins."""
 
 import math
 import re
@@ -80,43 +80,48 @@ def test_disabled_reads_each_copy_on_its_own_supply(tmp_path):
     assert values["s5_pumped_pct"] == [pytest.approx(99.0, abs=1e-3)]
 
 
-def test_ladder_switch_compares_the_branch_with_and_without_the_switch(tmp_path):
-    values, done = run("ladder_switch", tmp_path, stand_in=BIAS)
-    assert done.returncode == 0, done.stdout[-2000:]
-    # 1 Meg diode, 100 k switch and 2 Meg ladder from 3.3 V, against 1 Meg and 2 Meg
-    current = 3.3 / 3.1e6
-    assert values["current_ua"] == [pytest.approx(current * 1e6, rel=1e-4)]
-    assert values["current_free_ua"] == [pytest.approx(1.1, rel=1e-4)]
-    assert values["drop_mv"] == [pytest.approx(current * 1e5 * 1e3, rel=1e-4)]
-    assert values["ladder_v"] == [pytest.approx(current * 2e6, rel=1e-4)]
-    assert values["current_change_pct"] == [pytest.approx((3.0 / 3.1 - 1) * 100, abs=1e-3)]
 
+def test_disabled_trip_finishes_when_s4_falls_during_it(tmp_path):
+    # S4 is high when the trip opens at 300 ns and falls 0.3 ns later, before en is down.
+    # A trip that stopped with S4 would leave en at 70% of vdd and the copy running.
+    stand_in = BIAS.replace("Bs4 s4 vss V = v(clk)", "Bs4 s4 vss V = time < 300.3n ? v(vdd) : 0")
+    assert stand_in != BIAS
+    values, done = run("disabled", tmp_path, stand_in=stand_in)
+    assert done.returncode == 0, done.stdout[-2000:]
+    disabled = 300.5e-9
+    start, end = 2.2e-6 - disabled, 2.3e-6 - disabled
+    mean_nbias = 2 * (math.exp(-start / 1e-6) - math.exp(-end / 1e-6)) * 1e-6 / (end - start)
+    assert values["idd_built_na"] == [pytest.approx(10 + 20 * mean_nbias, rel=5e-4)]
 
 def test_decoupling_doubles_both_nets_of_the_second_copy_only(tmp_path):
     values, done = run("decoupling", tmp_path, stand_in=BIAS)
     assert done.returncode == 0, done.stdout[-2000:]
-    # three 1 Meg loads in parallel leave 2/3 V across each net where one leaves 2 V
+    # two 1 Meg loads in parallel leave 1 V across each net where one leaves 2 V
     assert values["freq_mhz"] == [pytest.approx(20.0, rel=1e-3)]
-    doubled = 20.0 * (1 - 0.05 * 4 / 3 - 0.02 * 4 / 3)
+    doubled = 20.0 * (1 - 0.05 - 0.02)
     assert values["freq_doubled_mhz"] == [pytest.approx(doubled, rel=1e-3)]
     assert values["shift_pct"] == [pytest.approx((doubled / 20 - 1) * 100, abs=0.02)]
 
 
-def test_decoupling_copy_adds_as_many_cells_as_the_design_has():
+def test_decoupling_copy_adds_one_more_of_each_capacitor_of_the_schematic():
     from oscillator import schematic
 
-    design = schematic.read()
+    netlist = schematic.subcircuit(schematic.read()).text()
     deck = (Path(__file__).resolve().parents[1] / "benches" / "decoupling.sp").read_text()
-    for net in ("nbias", "pbias"):
-        extra = [line for line in deck.splitlines() if line.startswith(f"Xextra_{net}")]
-        assert len(extra) == design[f"{net}_decoupling"]["units"]
-        assert all(line.split()[-1] == f"ring_oscillator_{net}_decoupling" for line in extra)
+    for net, rail in (("nbias", "vss"), ("pbias", "vdd")):
+        capacitor = f"ring_oscillator_bias_core_{net}_decoupling"
+        assert f".subckt {capacitor} gate {rail}" in netlist
+        used = [line.split() for line in netlist.splitlines()
+                if line.startswith("X") and line.split()[-1] == capacitor]
+        assert [words[1:3] for words in used] == [[net, rail]]
+        extra = [line.split() for line in deck.splitlines() if line.startswith(f"Xextra_{net}")]
+        assert len(extra) == len(used)
+        assert all(words[1] == f"xdoubled.{net}" and words[-1] == capacitor for words in extra)
 
 
 @pytest.mark.parametrize("bench, stand_in, figure", [
     ("startup", STARTUP, "time_us"),
     ("disabled", BIAS, "idd_built_na"),
-    ("ladder_switch", BIAS, "current_change_pct"),
     ("decoupling", BIAS, "shift_pct"),
 ])
 def test_fails_for_a_corner_without_a_row(tmp_path, bench, stand_in, figure):

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import math
 
@@ -94,14 +95,18 @@ def test_clock_at_minus_40_and_125_c():
     hot = model.predict(DESIGN, KIT, celsius=125, code=8).clk_first_order
     assert cold == pytest.approx(hand_chain(-40)[3], rel=2e-3)
     assert hot == pytest.approx(hand_chain(125)[3], rel=2e-3)
-    assert cold == pytest.approx(21.81e6, rel=2e-3)
-    assert hot == pytest.approx(21.01e6, rel=2e-3)
+    assert cold == pytest.approx(22.00e6, rel=2e-3)
+    assert hot == pytest.approx(20.77e6, rel=2e-3)
 
 
 def test_ladder_coefficient_is_carried():
-    # The ladder bench read 976.0 and 1065.1 kOhm at -40 and 125 C at tt (commit 4ea7ef0).
-    ratio = (model.ladder_resistance(DESIGN, KIT, 125) / model.ladder_resistance(DESIGN, KIT, -40))
-    assert ratio == pytest.approx(1065.1 / 976.0, rel=1e-3)
+    # The ladder bench read 1171.2 and 1278.1 kOhm at -40 and 125 C at tt on the stand-alone
+    # ladder of 24 segments of 0.35 x 49.5 um (commit 0f64acf).
+    instance = copy.deepcopy(DESIGN)
+    instance["ladder"].update(segments=24, segment_length=49.5)
+    ratio = (model.ladder_resistance(instance, KIT, 125)
+             / model.ladder_resistance(instance, KIT, -40))
+    assert ratio == pytest.approx(1278.1 / 1171.2, rel=1e-3)
     flat = dataclasses.replace(KIT, tc1=0.0, tc2=0.0)
     with_tc = model.predict(DESIGN, KIT, celsius=125).currents.reference
     without = model.predict(DESIGN, flat, celsius=125).currents.reference
@@ -142,8 +147,8 @@ def test_mirror_and_bank_sizes_from_the_design():
     # 40 MHz x 5 x 9.01 fF x 3.3 V = 5.95 uA, and 24 x 1.75 uA x 4 / 5.95 uA = 28.2 units
     assert sizes["stage_ua_at_that_c"] == pytest.approx(5.95, rel=2e-3)
     assert sizes["reference_units"] == pytest.approx(28.2, rel=3e-3)
-    # 62 nA a unit through 0.42/4.0 um at 30.8 uA/V2: 0.196 V
-    assert sizes["unit_overdrive_v"] == pytest.approx(0.196, rel=5e-3)
+    # 62 nA a unit through 0.42/8.0 um at 29.3 uA/V2: 0.284 V
+    assert sizes["unit_overdrive_v"] == pytest.approx(0.284, rel=5e-3)
     assert sizes["stage_ua_first_order"] == pytest.approx(40e6 * 5 * 8e-15 * 3.3 * 1e6)
 
 

@@ -4,21 +4,13 @@
 * time constant of 1 us when en falls. Disabled, the supply draws 10 nA plus 20 nA for
 * each volt on nbias, and S5 sits 10 mV under vdd for each volt on nbias. S4 follows
 * the clock.
-.subckt ring_oscillator_bank pref out trim0_n trim1_n trim2_n trim3_n vdd
-Rdiode vdd pref 1Meg
-.ends ring_oscillator_bank
-
-.subckt ring_oscillator_ladder top bottom vss
-Rbody top bottom 2Meg
-.ends ring_oscillator_ladder
-
-.subckt ring_oscillator_nbias_decoupling gate vss
+.subckt ring_oscillator_bias_core_nbias_decoupling gate vss
 Rload gate vss 1Meg
-.ends ring_oscillator_nbias_decoupling
+.ends ring_oscillator_bias_core_nbias_decoupling
 
-.subckt ring_oscillator_pbias_decoupling gate vdd
+.subckt ring_oscillator_bias_core_pbias_decoupling gate vdd
 Rload gate vdd 1Meg
-.ends ring_oscillator_pbias_decoupling
+.ends ring_oscillator_bias_core_pbias_decoupling
 
 .subckt ring_oscillator vdd vss en trim0 trim1 trim2 trim3 clk
 Bon on vss V = v(en) > v(vdd) / 2 ? 1 : 0
@@ -38,9 +30,4 @@ Bsupply vdd vss I = v(on) > 0.5 ? 20u : 10n + 20n * v(nbias)
 Bs5 s5 vss V = v(vdd) - 0.01 * v(nbias)
 Bs4 s4 vss V = v(clk)
 Rs1 s1 vss 1k
-* reference branch: 1 Meg from vdd, a 100 k switch open while en is low, and the 2 Meg ladder
-Xbank pref bank_out vdd vdd vdd vdd vdd ring_oscillator_bank
-Rbank_out bank_out vss 1Meg
-Bswitch pref ladder_top I = v(on) * (v(pref) - v(ladder_top)) / 100k
-Xladder ladder_top vss vss ring_oscillator_ladder
 .ends ring_oscillator

@@ -13,7 +13,7 @@ is listed in `signoff/pending`, which CI prints at the end of every run.
 ## Build and test
 
 ```
-make          # generators, Magic layouts, trim table search, then signoff on the primitives and the oscillator
+make          # generators, Magic layouts, trim table search, then signoff on the primitives, the bias core and the oscillator
 make test     # pytest
 ```
 
@@ -23,10 +23,13 @@ trim register for ngspice's d_cosim with Verilator (`make cosim`), runs the regi
 Icarus bench, drives the oscillator's trim pins from the register in ngspice, and compares
 the divided clock with an XSPICE divide-by-two of the same ring at code 8.
 
-Until the oscillator is laid out, its sign-off holds every row of the specification to
-the schematic and ends in `SIGNOFF OPEN`, with the rows themselves on the pending list.
-The project's own rows of the bias chain and the enable path (ladder switch, disabled
-current, decoupling) are printed as stretch rows on the schematic until then.
+The bias half of the oscillator is one laid-out cell, `bias_core` (`oscillator/bias_core.py`),
+signed off on its own by `signoff/bias_core.toml` on its RC-extracted netlist, with its rows
+of the trim bank's steps, the current against the hand model, the ladder switch and the
+current with `en` low. Until the whole oscillator is laid out, its sign-off holds every row
+of the specification to the schematic and ends in `SIGNOFF OPEN`, with the rows themselves
+on the pending list. The oscillator's own rows of the disabled current and the decoupling
+are printed as stretch rows on the schematic until then.
 
 Several studies run outside CI, and their results are in `doc/design.rst` and
 `doc/design_review.rst`.
@@ -34,6 +37,7 @@ Several studies run outside CI, and their results are in `doc/design.rst` and
 | Command | Study |
 |---|---|
 | `make mc` | 300 mismatch samples of the search and trim benches at tt, with a short report (`build/mc/report.md`) |
+| `make bank-study` | 300 mismatch samples of the bias core's DC bench at tt, with the bank's units as built and at 0.42/4.0 µm, beside Pelgrom's estimate (`build/bank_study/`) |
 | `make model` | the hand model beside ngspice on the schematic at tt, codes 0, 8 and 15 |
 | `make gate` | the schematic at the centre code at the two extremes and at codes 0 and 15 at every corner |
 | `make divider` | the transistor divider beside an XSPICE divider at codes 0, 8 and 15 |
@@ -61,9 +65,9 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances), and `sample.py` (the random draw) |
-| `oscillator/` | the oscillator's sizes (`design.toml`), its schematic generator, the hand model, and the trim table (`trim_table.spice`) with its generator |
+| `oscillator/` | the oscillator's sizes (`design.toml`), the bias core's generator, the schematic generator, the hand model, and the trim table (`trim_table.spice`) with its generator |
 | `rtl/` | the trim register |
-| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the oscillator's sign-off benches (tune, spread, search, trim, start-up, ladder switch, disabled current, decoupling) with the zero-crossing count, its gate, d_cosim and divider reference decks, and the C–V study |
+| `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the bias core's DC bench, the oscillator's sign-off benches (tune, spread, search, trim, start-up, disabled current, decoupling) with the zero-crossing count, its gate, d_cosim and divider reference decks, the C–V study and the bank study's report |
 | `signoff/` | sign-off configurations, the locked limits, the pending list |
 | `doc/` | design notes (`design.rst`) and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, the register's Icarus bench in `rtl/`, `cases/` with the tests' own inputs, and `faults/` with the planted faults' patches |
