@@ -4,9 +4,11 @@ Design notes
 The oscillator is a five-stage current-starved ring of thick-oxide devices
 with a PMOS MOS capacitor on each stage, a trimmed bias and a divide-by-two
 output. This document follows the design as it is built. The primitive
-library is complete and signed off stand-alone. The oscillator exists as a
-schematic netlist assembled from the primitives, sized with a hand model and
-held to every row of the specification on the schematic by its sign-off
+library is complete and signed off stand-alone. The bias half of the
+oscillator is laid out as one cell, the bias core, signed off on its own
+extracted netlist. The oscillator exists as a schematic netlist assembled
+from the primitives and the bias core's subcircuit, sized with a hand model
+and held to every row of the specification on the schematic by its sign-off
 benches. Its layout and everything else still open are listed in
 ``signoff/pending``.
 
@@ -809,9 +811,9 @@ The oscillator's netlist is written by ``python3 -m oscillator.schematic``
 (``make schematic``) into ``build/spice/ring_oscillator.spice``. The sizes of
 every block sit in ``oscillator/design.toml``, which the hand model reads too,
 and each block is the subcircuit of a primitive's generator, instantiated as
-many times as the design file asks. The switches and the ``pbias`` feed are
-single kit devices in the top level, and the top-level layout will draw them
-with the shared row drawer.
+many times as the design file asks. The bias half is one instance of the
+bias core's subcircuit (see Bias core), written from the same objects as
+the bias core's layout.
 
 .. list-table:: Ports of ring_oscillator
    :header-rows: 1
@@ -905,26 +907,23 @@ choice.
      - inverter
      - 0.42/0.42 µm, L 0.5 µm
    * - reference diode and trim bank
-     - trim_bank
-     - 0.42/4.0 µm units, reference 32, B 16, switches 0.84/0.5 µm
+     - bias_core, the trim bank's rows
+     - 0.42/8.0 µm units, reference 32, B 16, switches 0.84/0.5 µm
    * - ``en`` switch
-     - PMOS
-     - two fingers of 2.1/0.5 µm between ``pref`` and the ladder
+     - bias_core, PMOS
+     - five fingers of 0.84/0.5 µm between ``pref`` and the ladder
    * - ladder
-     - resistor_ladder
-     - 24 segments of 0.35 × 49.5 µm, 1.205 MΩ at tt
-   * - ``nbias`` diode
-     - current_mirror, diode alone
-     - NMOS 0.42/2.0 µm
-   * - ``pbias`` feed and its ``en`` switch
-     - NMOS
-     - 0.42/2.0 µm on ``nbias``, switch 0.84/0.5 µm
+     - bias_core, resistor_ladder
+     - 48 segments of 0.35 × 23.3 µm, 1.159 MΩ at tt from the model card's equations
+   * - ``nbias`` diode and the ``pbias`` feed
+     - bias_core, NMOS
+     - 0.42/2.0 µm each, side by side with dummies, feed switch 0.84/0.5 µm
    * - ``pbias`` diode and pull
-     - current_mirror, diode alone, and a PMOS
-     - 0.42/2.0 µm, pull 0.42/0.5 µm
+     - bias_core, PMOS
+     - 0.42/2.0 µm with dummies, pull 0.42/0.5 µm
    * - decoupling of ``nbias`` and ``pbias``
-     - mos_capacitor, two on each net
-     - 2 fingers of 4.2/5.0 µm each, about 0.25 pF a net, well at vss and at vdd
+     - bias_core, mos_capacitor, one on each net
+     - 4 fingers of 4.2/5.0 µm each, about 0.25 pF a net, well at vss and at vdd
    * - S1 to S4, S5
      - starved_inverter, S5 with the enable pull
      - 0.42/0.42 µm, L 0.5 µm, starving L 1.0 µm
@@ -953,7 +952,18 @@ with a reference of 38 units gave 19.83 MHz and 23.1 µA (31.9 µA at ff,
 3.6 V, 125 C), but the bank grew to 1126 µm² in a strip of 29 × 39 µm. We
 kept the reference at 32 units and lengthened the ladder from 20 to 24
 segments instead. That gives the same centre for about the same area and
-less current, and it is the design in the table above.
+less current.
+
+The bank's units then went from 0.42/4.0 to 0.42/8.0 µm for their mismatch
+(review R4-2, see Bias core). The longer units need about 80 mV more V_SG at
+the reference (1.160 against 1.080 V by the hand model), which took its
+reference current from 1.842 to 1.771 µA. With the ladder of 27 segments of
+44.0 µm that was tried on the way, the search picked codes 9, 12, 6, 9 and 9
+at tt, ss, ff, sf and fs. The ladder was then reshaped for the bias core's
+floorplan and shortened to match, 48 segments of 23.3 µm (1.159 MΩ at tt
+from the model card's equations, against 1.208 MΩ), which gives back
+1.842 µA, and the search picks codes 8, 11, 5, 8 and 8 (Trim table). That is
+the design in the table above.
 
 Hand model
 ----------
@@ -1321,28 +1331,29 @@ netlist with the layout.
    * - tt
      - 0
      - 8
-     - 19.632
+     - 19.787
    * - ss
      - 1
-     - 12
-     - 20.306
+     - 11
+     - 19.810
    * - ff
      - 2
      - 5
-     - 19.888
+     - 20.219
    * - sf
      - 3
      - 8
-     - 19.686
+     - 19.853
    * - fs
      - 4
      - 8
-     - 19.726
+     - 19.853
 
-These are the generator's figures from ``make trim-table``, run on the working
-tree that was committed as 529c877, and they are the table that commit holds.
-``.ci/run`` on a clean clone of 529c877 searched the table again, and its
-rebuilt check passed.
+These are the generator's figures from ``make trim-table`` with the bank's
+units at 0.42/8.0 µm and the ladder of 48 segments (Oscillator schematic),
+run on a copy of the working tree that was committed with this table. At
+commit 529c877, with the units at 0.42/4.0 µm, the codes were 8, 12, 5, 8
+and 8.
 
 Zero-crossing count
 -------------------
@@ -1401,84 +1412,85 @@ has nothing to measure.
      - Worst point
    * - freq_trimmed (MHz)
      - 19 to 21
-     - 19.632
-     - 20.306
+     - 19.787
+     - 20.217
      - tt
    * - freq_trimmed_mc (MHz), 30 samples
      - 19 to 21
-     - 19.606
-     - 20.666
-     - sample 24
+     - 19.579
+     - 20.431
+     - sample 10
    * - freq_spread (MHz), 75 points
      - 17 to 23
-     - 18.687
-     - 20.820
+     - 18.424
+     - 21.503
      - sf, 125 C, 3.0 V
    * - current (µA)
      - at most 40
-     - 17.48
-     - 28.45
-     - ff, 85 C, 3.6 V
+     - 17.23
+     - 28.93
+     - ff, −40 C, 3.6 V
    * - duty (%)
      - 45 to 55
-     - 50.17
-     - 50.60
-     - fs, 0 C, 3.6 V
+     - 50.20
+     - 50.58
+     - ff, 0 C, 3.6 V
    * - trim_monotonic and trim_step (%), 27 C
      - 0.5 to 8
-     - 3.516
-     - 4.716
+     - 3.542
+     - 4.746
      - ss and ff
    * - trim_monotonic_pvt and trim_step_pvt (%)
      - 0.5 to 8
-     - 3.273
-     - 4.829
+     - 3.229
+     - 4.924
      - ss 125 C 3.0 V, ff −40 C 3.6 V
    * - trim_monotonic_mc and trim_step_mc (%), 30 samples
      - 0.5 to 8
-     - 0.599
-     - 7.976
+     - 2.266
+     - 6.301
      - samples 17 and 24, both the step from code 7 to 8
    * - count rows (%), 600 windows
      - at most 0.5
      - under 0.000001
-     - 0.00059
-     - tt, 125 C, 3.0 V (trim)
+     - 0.00060
+     - ff, 125 C, 3.6 V (trim)
 
-The supply current keeps 11.5 µA of its 40 µA at the worst point, and the
-spread keeps 1.7 MHz below and 2.2 MHz above. The weak row is the trim
-under mismatch. Over the 30 samples the step from code 7 to 8 ran from
-0.60% to 7.98% and the other steps from 2.88% to 7.27%, against 3.95% to
-4.10% without mismatch. The step from 7 to 8 is the difference between the
-eight units of the top group and the seven of the three lower groups. The
-bank's units carry about 57 nA each (1.84 µA of reference current over 32
-units at tt), with V_SG near 1.08 V, about 0.19 V above the 0.89 V
-threshold that the hand model fits for L = 4 µm. A unit's current then
-moves by about 1% for each mV of threshold, and the units are only 0.42 by
-4 µm. The architecture's review assumed units near 0.42 by 12.6 µm. Thirty
-samples pass, but the margin is 0.1 points at each end, and ``make mc``
-(below) counts the misses over 300 samples.
+The supply current keeps 11.1 µA of its 40 µA at the worst point, and the
+spread keeps 1.4 MHz below and 1.5 MHz above. Over the 30 mismatch samples
+the step from code 7 to 8 runs from 2.27% to 6.30% and the other steps from
+3.43% to 5.69%, against 3.93% to 4.15% without mismatch at tt. With the
+bank's units at 0.42/4.0 µm the same samples gave 0.60% to 7.98% at that
+step, a margin of 0.1 points at each end. The step from 7 to 8 is the
+difference between the eight units of the top group and the seven of the
+three lower groups, and the units are now 0.42 by 8 µm at about 0.27 V of
+overdrive (see Bias core). These figures come from
+``signoff run signoff/oscillator.toml`` on a copy of this change's working
+tree, before the disabled bench's trip was mended (Disabled current), so the
+binding rows' figures are those of the commit. The figures of the units at
+0.42/4.0 µm came from the same command on the working tree committed as
+529c877.
 
 The count rows agree to under 0.001%, since .meas and the script read the
 same points. Their value is in the checks that fail them, listed above.
-These figures come from ``signoff run signoff/oscillator.toml`` on the
-working tree that was committed as 529c877, and ``.ci/run`` on a clean clone
-of 529c877 gave the same values line for line.
 
 Bias chain and enable
 ---------------------
 
-Four benches check the bias chain and the enable path of the schematic, each
-run by ``signoff run signoff/oscillator.toml`` with its own rows. The rows
-are stretch rows for now. A binding row fails on a cell that has no layout,
-and the locked pending list has no row to hold such a failure open, so these
-rows are printed on every run and gate nothing until the layout exists.
-They cover the three cases of the review of the changed bias chain (R3-1,
-R3-2 and the decoupling, doc/design_review.rst). The ladder switch and
-decoupling benches build their second branch or copy from the schematic's
-own child subcircuits (``ring_oscillator_bank``, ``ring_oscillator_ladder``
-and the decoupling cells). A flat extracted netlist has none of these, so
-those two benches move to the bias core's cell when it is laid out.
+Three benches check the bias chain and the enable path of the whole
+oscillator's schematic, each run by ``signoff run signoff/oscillator.toml``
+with its own rows. The rows are stretch rows for now. A binding row fails on
+a cell that has no layout, and the locked pending list has no row to hold
+such a failure open, so these rows are printed on every run and gate nothing
+until the layout exists. They cover R3-2 and the decoupling of the review of
+the changed bias chain (doc/design_review.rst). The decoupling bench builds
+its copy from the schematic's own decoupling subcircuits, which a flat
+extracted netlist lacks. The ladder switch of R3-1 had a fourth bench of
+this kind, which built its branch without the switch from the schematic's
+bank and ladder subcircuits. It was replaced by a binding row on the bias
+core's extracted netlist (see Bias core), and the figures below are those
+of the schematic at commit 90056c7, with the bank units at 0.42/4.0 µm and
+two switch fingers of 2.1/0.5 µm.
 
 .. list-table:: Benches of the bias chain and the enable path
    :header-rows: 1
@@ -1486,10 +1498,6 @@ those two benches move to the bias core's cell when it is laid out.
    * - Bench
      - What it runs
      - Figures
-   * - ladder_switch
-     - operating point with ``en`` high, beside the same reference branch
-       without the switch
-     - drop_mv, ladder_v, current_ua, current_free_ua, current_change_pct
    * - disabled
      - three copies from a running ring, ``en`` falling, 2 µs more
      - idd_built_na, idd_held_na, idd_pumped_na and S5's level of each
@@ -1503,15 +1511,15 @@ those two benches move to the bias core's cell when it is laid out.
 Ladder switch
 ~~~~~~~~~~~~~
 
-The ``en`` switch is two fingers of 2.1/0.5 µm between ``pref`` and the top
-of the ladder (review R3-1). ``benches/ladder_switch.sp`` takes the
-oscillator's operating point with ``en`` high and prints the switch's drop
+The ``en`` switch was two fingers of 2.1/0.5 µm between ``pref`` and the top
+of the ladder (review R3-1). ``benches/ladder_switch.sp``, now removed, took the
+oscillator's operating point with ``en`` high and printed the switch's drop
 and the ladder's voltage from the oscillator's own nodes. The ladder has no
-port to measure its current through, so the bench reads it from a copy of
+port to measure its current through, so the bench read it from a copy of
 the oscillator's ladder subcircuit held at the same voltage. Beside it, a
-copy of the bank (its 32 reference units set ``pref``) drives a copy of the
+copy of the bank (its 32 reference units set ``pref``) drove a copy of the
 ladder directly, which is the same branch without the switch. The row
-``ladder_switch`` holds the current with the switch within 2% of the
+``ladder_switch`` held the current with the switch within 2% of the
 current without it, at every corner and the four supply and temperature
 extremes. The 2% is the review's bound. To first order the clock follows
 the reference current, so 2% is about half a trim step.
@@ -1579,13 +1587,20 @@ released as in the tune bench. The first copy is as built. In the second,
 ``nbias`` with ``en`` high, as the PLL's loop filter will hold it. In the
 third, ``nbias`` starts at the same value and is pumped to vdd over 100 ns
 after ``en`` has fallen, the worst a pump could leave it. Each ``en`` falls
-at the first rise of its own copy's S4 past 60% of vdd after 300 ns. S5's
-pull-down is then on as the enable pull takes over, which is the phase in
-which a fight between them shows. In a first version of the bench ``en``
-fell at a fixed 300 ns, and there the fault below drew no more than the
-design (15.0 nA at ff, 125 C, 3.6 V with ``nbias`` held) and left S5 at
-vdd. The bench prints the mean supply current of each copy over the
-last 100 ns of a 2.3 µs run, 1.9 to 2.0 µs after ``en`` fell, and S5's level at the
+once its own copy's S4 is above 60% of vdd after 300 ns. S5's pull-down is
+then on as the enable pull takes over, which is the phase in which a fight
+between them shows. In a first version of the bench ``en`` fell at a fixed
+300 ns, and there the fault below drew no more than the design (15.0 nA at
+ff, 125 C, 3.6 V with ``nbias`` held) and left S5 at vdd. The trip that
+pulls ``en`` down charges a capacitor for 1 ns, and it keeps charging once
+it has begun. Before that latch, a copy whose S4 was above 60% at 300 ns and
+fell within that nanosecond stopped with ``en`` part way down and sat half
+enabled. That happened in a run on the way to this design, with the bank's
+units at 8.0 µm and a ladder of 27 segments of 44.0 µm, at ff, 125 C, 3.0 V,
+where the held and pumped copies read 19306 and 27116 nA with ``en`` at
+1.20 V. ``tests/test_bias_benches.py`` has a stand-in whose S4 falls 0.3 ns
+after the trip opens, which fails without the latch. The bench prints the
+mean supply current of each copy over the last 100 ns of a 2.3 µs run, 1.9 to 2.0 µs after ``en`` fell, and S5's level at the
 end as a share of vdd. A source on a net name that the oscillator lacks
 would make a node of its own and hold nothing, so the deck fails when either
 source carries less than 10 nA over that window. With the ``nbias`` diode
@@ -1671,14 +1686,15 @@ cover review R3-2.
 Decoupling
 ~~~~~~~~~~
 
-Each bias net carries two mos_capacitor cells of two 4.2/5.0 µm fingers,
-about 0.25 pF a net. ``benches/decoupling.sp`` runs the oscillator beside a
-copy that carries two more of each decoupling cell, hung on the copy's
-``nbias`` and ``pbias``, and prints both output frequencies over the tune
+Each bias net carries one mos_capacitor cell of four 4.2/5.0 µm fingers, the
+design file's two units of two fingers drawn in one well, about 0.25 pF a
+net. ``benches/decoupling.sp`` runs the oscillator beside a copy that carries
+one more of each decoupling cell, hung on the copy's ``nbias`` and
+``pbias``, and prints both output frequencies over the tune
 bench's window with the corner's code. The rows ``decoupling`` (tt) and
 ``decoupling_fast`` (ff, −40 C, 3.6 V) hold the shift within ±1%, the plan's
 test for enough decoupling. A test checks that the deck adds as many cells
-as ``oscillator/design.toml`` puts on each net, and the deck fails when the
+as the schematic puts on each net, and the deck fails when the
 copy's ``nbias`` or ``pbias`` does not start between 0.5 V and 0.5 V under
 vdd. Cells hung on a net name that the oscillator lacks would load a node
 of their own, which sits at 0 V.
@@ -1799,6 +1815,331 @@ with copies of the design file were written with
 working tree committed as 90056c7. The runs with the series NMOS removed were made on a clone of
 90056c7 with ``tests/faults/series_enable_removed.patch`` applied, through
 ``signoff sim signoff/oscillator.toml disabled --schematic``.
+
+Bias core
+---------
+
+The bias half of the oscillator is one laid-out cell, ``bias_core``, written
+by ``python3 -m oscillator.bias_core`` from ``oscillator/design.toml``
+(``make layouts``). It holds the reference diode, the ladder switch, the
+ladder, the trim bank with its switches, the ``nbias`` diode, the ``pbias``
+feed with its ``en`` switch, the ``pbias`` diode and pull, and both
+decoupling capacitors. Its subcircuit is written from the same rows and
+cells as its layout, and the oscillator's schematic instantiates that
+subcircuit as ``ring_oscillator_bias_core``. The cell is signed off on its
+own by ``signoff run signoff/bias_core.toml`` on its RC-extracted netlist,
+before the top cell places it.
+
+.. list-table:: Ports of bias_core
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V and ground, vss also the substrate
+   * - en
+     - input
+     - high runs the bias, low opens the ``pbias`` feed and pulls ``pbias`` to vdd
+   * - en_n
+     - input
+     - inverse of ``en``, low closes the ladder switch
+   * - trim0_n to trim3_n
+     - input
+     - trim code, active low, trim3_n the MSB
+   * - nbias, pbias
+     - output
+     - gate voltages of the stages' starving NMOS and PMOS
+
+The enable and trim inverters stay in the top cell, since ``en_n`` also
+clears the divider there.
+
+Layout
+~~~~~~
+
+The PMOS devices form one stack of rows inside an NTAP ring. From the
+bottom, 16 rows of bank units hold the reference diode's 32 units, the 16
+base units and the 15 switched units in the point-symmetric order of the
+trim_bank primitive, each row with its own n-well tap. The next row holds
+the four trim switches and the five fingers of the ladder switch, and the
+top row the ``pbias`` diode with a dummy at each end and its pull. The
+ladder switch was two fingers of 2.1/0.5 µm and is now five of 0.84/0.5 µm,
+the same width in all, so that it shares the trim switches' row.
+
+The PTAP ring below holds the ladder, 48 segments of 0.35 × 23.3 µm, and a
+column beside it with the NMOS devices and the two decoupling capacitors.
+The NMOS strip has the ``nbias`` diode beside the feed that mirrors it, with
+dummies at both ends, and a row above it holds the feed's ``en`` switch.
+Each capacitor is one mos_capacitor of four 4.2/5.0 µm fingers, the two
+units of the design file drawn in one well. The ``pbias`` capacitor is a
+PMOS whose own n-well tap sits at vdd, and it sits in the PTAP ring rather
+than in the NTAP ring of the plan's floorplan. The ladder sets the height of
+the PTAP ring and leaves room in the column, while in the NTAP ring the
+capacitor needs a row of its own under the stack. A scratch copy of the
+generator that placed it there gave a bounding box of 53.07 × 82.39 µm
+against 53.07 × 75.21 µm, 381 µm² more. The ``nbias`` and ``pbias``
+capacitors' wells, at vss and vdd, are kept the 2.0 µm of nwell.8 apart.
+
+The two rings face each other across a channel of metal2 tracks, one for
+each net that leaves a stack or a cell, ordered with the ports first.
+Every pin reaches its track on metal3, straight up from the PTAP ring or
+straight down from the NTAP ring. A net that a stack already joins on
+metal3 carries its joiner on down, and a net on a single track lets that
+track grow along its own level until its metal3 finds room clear of the
+other nets'. Each ring's metal1 reaches its rail's track the same way. The
+ports are labelled on their tracks' metal2 at the cell's left edge, where
+the top cell's metal3 will reach them.
+
+With the PLL option set, the bank's output and the ``nbias`` diode sit on a
+net of their own, ``nbias_diode``, with its own track in the channel, and
+the feed's gate and the capacitor stay on ``nbias`` (review R2-2). The
+signed-off cell is drawn in the running state, where the two nets are one.
+The PLL state was drawn from the working tree committed with these notes
+and run through ``signoff run ... --only drc,lvs`` in a scratch copy of the
+configuration, clean in both. It is not part of the sign-off.
+
+Area
+~~~~
+
+.. list-table:: Area of the bias core beside the plan's budget
+   :header-rows: 1
+
+   * - Region
+     - Contents
+     - Area (µm²)
+     - Budget (µm²)
+   * - NTAP ring
+     - bank units and reference diode, trim and ladder switches, ``pbias``
+       diode and pull (the stack alone 1805)
+     - 2016
+     - 800 for the mirrors and the bank
+   * - PTAP ring
+     - ladder (746), NMOS devices (55), both decoupling capacitors (251)
+     - 1542
+     - 600 to 1000 for the ladder, 100 to 200 for the decoupling
+   * - channel
+     - eleven metal2 tracks between the rings
+     - 403
+     - part of the 1500 for routing
+   * - bias_core
+     - bounding box, 53.07 × 75.21 µm
+     - 3991
+     - 1500 to 2000, plus a share of 3000 for rings and routing
+
+signoff measures the cell at 4019 µm². The bank is what outgrew its budget.
+With units of 0.42/4.0 µm the bank's core was 26.69 × 32.64 µm, 871 µm²,
+and with 0.42/8.0 µm it is 50.69 × 32.64 µm, 1655 µm², for 212 µm² of unit
+gate. Its rows are 0.42 µm of diffusion on a pitch of 1.86 µm, the rest
+being the channels that carry ``pref`` to every gate and each group's drains
+to its switch. Area could still be saved there. A reference diode of a few
+wide fingers in place of 32 units, since its mismatch only scales every
+code's current and the trim takes that up, would remove about half of the
+units and their channels. The ladder's 48 segments of 23.3 µm fill 746 µm²
+and set the PTAP ring's height, which leaves 22 × 9 µm empty above the
+capacitors. Halving the decoupling, which the decoupling study allows
+(Decoupling), would not shrink the cell, since the PMOS stack sets its
+width. The figures are the bounding boxes that ``oscillator/bias_core.py``
+gives its cells and signoff's area from ``signoff run
+signoff/bias_core.toml``, both on the working tree committed with these
+notes. The bank at 0.42/4.0 µm was drawn from the same generator with a copy
+of the design file.
+
+Sign-off and rows
+~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/bias_core.toml`` runs DRC in Magic and in the KLayout
+deck, LVS with sizes, and the RC extraction, and runs the rows below on the
+extracted netlist at each of the five process corners, at 27 C and 3.3 V and
+at the four supply and temperature extremes. The bench,
+``benches/bias_core.py``, is a command that writes one deck a run and takes
+the hand model's figures from ``oscillator/model.py`` at the run's supply,
+temperature and sheet resistance. One DC sweep steps through the 16 codes,
+then code 8 with a 0 V source across the ladder switch (between ``pref`` and
+``ladder_top``), then ``en`` low at codes 0 and 15, each point solved from
+the one before. The ``nbias`` current is read through a kit NMOS of the
+diode's own size with its drain held at ``v(nbias)`` by a controlled
+source, so it is the current that a device of the diode's size sees.
+
+.. list-table:: Rows of the bias core
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Why
+   * - model, model_pvt
+     - ``nbias`` current at codes 0, 8 and 15 against the hand model (%)
+     - −5 to +12
+     - The model has tt fits and no channel-length modulation. The bank's
+       units see about 2 V against the diode's 1.2 V, which reads 2 to 5%
+       high at tt, and the corners' PMOS thresholds move the reference by
+       up to +5% at ff and fs and −3% at sf and ss.
+   * - steps, steps_pvt
+     - each of the 15 steps of the ``nbias`` current, as a share of the
+       code-8 current (%)
+     - 0.5 to 8
+     - the locked trim rows' shares, since the frequency follows the stage
+       current, which mirrors ``nbias``
+   * - ladder_switch, ladder_switch_pvt
+     - change of the code-8 current when the switch is shorted (%)
+     - −2 to +2
+     - the plan's bound for review R3-1, about half a trim step
+   * - disabled_current, disabled_current_pvt
+     - supply current with ``en`` low at codes 0 and 15 (nA)
+     - at most 10
+     - leakage only, a tenth of the oscillator's 100 nA row; a branch left
+       on draws a microampere or more (review R3-2)
+
+.. list-table:: Bias core on its extracted netlist, 27 C and 3.3 V and the four extremes
+   :header-rows: 1
+
+   * - Corner
+     - Code 8 (µA)
+     - Against the model (%)
+     - Steps (%)
+     - Switch drop (mV)
+     - Shorted (%)
+     - ``en`` low (nA)
+   * - tt
+     - 1.204 to 1.623
+     - 1.75 to 4.71
+     - 4.056 to 4.151
+     - 5.62 to 7.86
+     - 0.206 to 0.392
+     - 0.288
+   * - ss
+     - 1.073 to 1.456
+     - −0.71 to 3.10
+     - 4.040 to 4.148
+     - 5.91 to 9.41
+     - 0.220 to 0.481
+     - 0.248
+   * - ff
+     - 1.390 to 1.900
+     - 4.44 to 9.89
+     - 3.928 to 4.138
+     - 5.58 to 7.19
+     - 0.199 to 0.344
+     - 0.330
+   * - sf
+     - 1.155 to 1.574
+     - −2.55 to 1.82
+     - 4.030 to 4.145
+     - 6.57 to 12.27
+     - 0.250 to 0.647
+     - 0.303
+   * - fs
+     - 1.251 to 1.671
+     - 5.35 to 7.58
+     - 4.083 to 4.155
+     - 4.97 to 6.49
+     - 0.175 to 0.283
+     - 0.265
+
+These figures come from ``signoff run signoff/bias_core.toml`` on the working
+tree committed with these notes, held to cores 0 and 1, which ended in
+SIGNOFF PASS. Every row holds. The nearest to its limit is the model row at
+ff, −40 C, 3.6 V, code 0, 9.89% against 12%. The steps stay within 3.93 and
+4.16% of the code-8 current against one unit's 4.17%, the step from 7 to 8
+being the narrowest at each of the 25 points, since the MSB's switch carries
+eight units and drops the most. The ladder switch drops most at sf, −40 C,
+3.0 V, where the resistors are nominal and the PMOS slow, as on the
+schematic before.
+
+Two of the figures were set beside closed-form estimates at tt, 27 C,
+3.3 V. The hand model gives a reference current of 1.842 µA through
+1.159 MΩ and a bank current of 24/32 of it at code 8, 1.381 µA, against
+1.423 µA on the extracted netlist.
+That 3.0% is the bank's output conductance, the units seeing about 2.3 V
+against the diode's 1.16 V. For the switch, I = (VDD − V_SG,ref − V_drop)/R
+gives ΔI/I = V_drop/(V_ladder + I/g_m), which with 6.67 mV, 2.13 V across the
+ladder and I/g_m between 0.05 and 0.14 V is 0.29 to 0.31%, against 0.269%
+from the bench.
+
+The fault ``trim_bit_open`` (``tests/faults/trim_bit_open.patch``) leaves
+the mcon off the MSB trim switch's ``group3`` side in the layout, so trim3's
+eight units have no path to ``nbias`` while the subcircuit keeps them. It is
+entered twice. ``trim_bit_open_lvs`` fails LVS, where the layout has one
+net more than the schematic. ``trim_bit_open_steps`` fails the row
+``steps`` on the faulty layout's extracted netlist, where the step from code
+7 to 8 reads −43.4% at fs and falls below zero at every corner. The open
+``group3`` side is a node with no DC path, so ngspice reports a singular
+matrix at each point and its gmin and source stepping fail before the sweep
+goes on. Each run of the faulty cell therefore takes several times as long
+as a run of the built one. Counting units, code 7 has 23 and the faulty
+code 8 has 16, a step of (16 − 23)/16 = −43.75%.
+
+The cell's own extraction has 34892 resistors, 33709 of them on vdd, where
+Magic's resistance extraction makes a dense network among the bulk contacts
+of the PMOS devices in their shared n-well. One DC sweep of the bench took
+14 s with KLU and 30 s with ngspice's default solver at tt, 27 C, 3.3 V on
+one core, with the same figures to six digits, so the bench asks for KLU.
+The same network will be in the whole oscillator's extracted netlist.
+
+An earlier run of these rows at nine supply and temperature points, with a
+row of the steps under mismatch (30 samples at tt), read 2.22 to 5.27% for
+those steps and the same figures as the table at the points that both
+runs share. That row was dropped to keep CI's time, since it added 30
+extracted runs. The 300-sample study below covers the bank's mismatch on the
+schematic, whose steps agreed with the extracted netlist's within about 0.2
+points.
+
+No bench runs a transient on the bias core, so there is no cost per µs of
+extracted transient to give here.
+
+Bank sizing
+~~~~~~~~~~~
+
+``make bank-study`` runs the bias core's bench on the schematic with 300
+mismatch samples at tt, 27 C, 3.3 V, once as designed and once with a copy
+of the design file whose bank units are 0.42/4.0 µm, and
+``benches/bank_study.py`` reports each step's mean, sigma and extremes in
+units and in percent of the code-8 current. Beside the sigma of the step
+from code 7 to 8 it prints Pelgrom's estimate from the kit's own mismatch
+parameter for pfet_g5v0d10v5, ``sw_mm_vth0`` = 0.012 V·µm, which the kit
+applies as a threshold shift of that over √(W·L). A unit's σ(I)/I is
+2·σVT/V_ov at the overdrive of the hand model's square-law fit at the mean
+unit current, and the step from 7 to 8 units is √15 times that.
+
+.. list-table:: Step from code 7 to 8 over 300 samples, in units of the bank
+   :header-rows: 1
+
+   * - Units
+     - σVT (mV)
+     - V_ov (mV)
+     - Pelgrom σ
+     - Sigma
+     - Extremes
+     - Extremes (%)
+     - Outside 0.5 to 8%
+   * - 0.42/8.0 µm, as built
+     - 6.55
+     - 278
+     - 0.183
+     - 0.174
+     - 0.525 to 1.688
+     - 2.19 to 7.03
+     - 0 of 300
+   * - 0.42/4.0 µm
+     - 9.26
+     - 194
+     - 0.369
+     - 0.327
+     - 0.123 to 2.252
+     - 0.51 to 9.38
+     - 2 of 300
+
+The estimate reads 5 and 13% above the simulated sigma. It takes the square
+law's overdrive and leaves out the switches, whose own mismatch adds a
+little, and the units' β mismatch, which the kit does not model. With the
+units at 8.0 µm every step of every sample lies between 2.19 and 7.03%, the
+next widest being the steps from 3 to 4 and from 11 to 12 (σ 0.13 of a
+unit), which also change a group. The review's own deck gave σ = 0.370 and
+0.199 of a unit for 4.0 and 8.0 µm, with its own reference current. Both
+variants here run with the final ladder of 48 segments. The study was run
+with ``make bank-study`` on the working tree committed with these notes and
+took 1 min 56 s on six of this machine's cores.
 
 Monte Carlo
 -----------
@@ -2020,6 +2361,20 @@ cores against 34 s at 73baaab, and one mismatch run of the trim bench took
 the two cores did not slow each other. At that speed CI leaves 2 of its 60
 minutes, and the oscillator's benches must get cheaper before the extracted
 oscillator's runs are added.
+
+With the bias core, ``signoff run signoff/bias_core.toml`` took 8 min 2 s
+held to cores 0 and 1 while ``make mc`` ran on the other six, with 246 s for
+its 25 runs of the DC bench, 236 s for the two fault runs (the steps fault's
+five runs are slow, see Bias core) and about 20 s for DRC, LVS and
+extraction. An earlier version of its rows, at nine supply and temperature
+points and with 30 mismatch samples, took 10 min 41 s for the rows alone on
+two cores, which is why the rows now run at 27 C and 3.3 V and at the four
+extremes only. On the same working tree ``signoff run
+signoff/oscillator.toml`` took 20 min 18 s on cores 2 to 7 with 118 min of
+CPU, while the bias core's runs used cores 0 and 1. That is twice the CPU of
+the run at 529c877, and the benches have grown since (start-up, disabled
+current and decoupling), but the two loads were not separated. The time of
+``.ci/run`` at the end of this section is the figure that we plan with.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The

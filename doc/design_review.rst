@@ -7,7 +7,9 @@ three readers before design work. R2-1 to R2-3 come from a second reading of
 the plan (issue 7) in which nothing was simulated, and R3-1 and R3-2 from the
 review of the changed bias chain recorded with the plan. R3-3 is that
 review's third case, the decoupling of the bias nets, which it gives without
-a number. A test or run marked planned does not exist yet.
+a number. R4-2 comes from the review of the schematic oscillator recorded
+with the plan, whose other four cases are entered with their own issues. A
+test or run marked planned does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -179,16 +181,17 @@ a number. A test or run marked planned does not exist yet.
      - The switch is a wide PMOS between ``pref`` and the top of the
        ladder, its gate on the inverted enable. Its width is part of the
        design (4.2/0.5 µm dropped 6 to 29 mV over the corners).
-     - ``benches/ladder_switch.sp`` on the oscillator's schematic prints
-       the switch's drop and the ladder's voltage, and the stretch row
-       ``ladder_switch`` holds the reference current within 2% of the same
-       branch without the switch at every corner and the four extremes.
-       The drop was 8.2 mV at ss and 10.6 mV at sf, −40 C, 3.0 V, and the
-       current within −0.18 to −0.58% (exists, doc/design.rst, Bias chain
-       and enable, commit 90056c7). With a 0.42/0.5 µm switch in a copy of
-       the design file the bench read −5.9% at sf, −40 C, 3.0 V. The row
-       binds once the layout exists, and the bias core will carry it on
-       its extracted netlist (planned).
+     - The bias core's rows ``ladder_switch`` and ``ladder_switch_pvt``
+       hold the change of the ``nbias`` current, when a 0 V source shorts
+       the switch, within 2% on the core's RC-extracted netlist at every
+       corner, at 27 C and 3.3 V and at the four extremes (exist,
+       doc/design.rst, Bias core). The switch is now five fingers of
+       0.84/0.5 µm, the same width in all. Before the bias core was laid
+       out, ``benches/ladder_switch.sp`` on the oscillator's schematic read
+       drops of 8.2 mV at ss and 10.6 mV at sf, −40 C, 3.0 V and currents
+       within −0.18 to −0.58% of the branch without the switch, and −5.9%
+       at sf, −40 C, 3.0 V with a 0.42/0.5 µm switch in a copy of the
+       design file (commit 90056c7). That bench has been removed.
    * - R3-2
      - medium
      - With ``en`` low and ``nbias`` held by the PLL's loop filter, S5's
@@ -214,7 +217,9 @@ a number. A test or run marked planned does not exist yet.
        with S5 at 0.62 V at tt, 27 C, 3.3 V, and was far past those rows'
        limits at ff, 125 C, 3.6 V and ss, −40 C, 3.0 V (exists, doc/design.rst, Bias
        chain and enable, commit 90056c7). The rows bind once the layout
-       exists.
+       exists. The bias core's rows ``disabled_current`` and
+       ``disabled_current_pvt`` hold the core's own supply current with
+       ``en`` low under 10 nA on its extracted netlist (exist).
    * - R3-3
      - medium (the review gives none)
      - Each stage's edges kick ``nbias`` and ``pbias`` through the starving
@@ -231,3 +236,24 @@ a number. A test or run marked planned does not exist yet.
        row ``startup`` read 0.30 to 0.47 µs against 2 µs, and a study with
        four times the decoupling read 1.66 µs at the worst point (exist,
        doc/design.rst, Bias chain and enable, commit 90056c7).
+   * - R4-2
+     - high
+     - The trim bank's step from code 7 to 8 under mismatch. A DC deck of
+       the bank's current step, 300 samples at tt, gave σ = 0.370 of a unit
+       with the 0.42/4.0 µm units, and 4 of 300 samples of the trim bench
+       missed the trim rows at that step. The 30 samples in CI passed on
+       their seeds, with 0.1 points of margin at each end.
+     - The bank's units are 0.42/8.0 µm, which raises their overdrive from
+       about 0.19 to 0.27 V at the same current and shrinks their
+       threshold mismatch by √2. The bank's core grew from 871 to
+       1655 µm². The ladder went to 48 segments of 0.35 × 23.3 µm to
+       re-centre the reference current, and the trim table was searched
+       again.
+     - ``make bank-study`` runs the bias core's DC bench on 300 mismatch
+       samples at tt, 27 C, 3.3 V with the units at 8.0 and at 4.0 µm, with
+       the Pelgrom estimate from the kit's mismatch parameter beside each
+       sigma (exists, doc/design.rst, Bias core). The bias core's rows
+       ``steps`` and ``steps_pvt`` hold every step within 0.5 to 8% of the
+       code-8 current on its extracted netlist, and the oscillator's
+       ``trim_monotonic_mc`` and ``trim_step_mc`` hold 30 samples of the
+       trim bench (exist).
