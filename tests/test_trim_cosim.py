@@ -86,8 +86,13 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
 def test_d_cosim_that_cannot_load_the_library_fails(tmp_path):
     library = tmp_path / "library.so"
     library.write_text("not a shared library\n")
-    with pytest.raises(trim_cosim.CosimError, match="ngspice reported"):
-        trim_cosim.parse(trim_cosim.simulate(tmp_path / "run", NETLIST, library))
+    # One phase of transient in place of six, since the load fails before it starts. The
+    # short run's measures fail too, so the load's own message is asked for.
+    text = trim_cosim.DECK.read_text()
+    assert text.count(".tran 0.1n {6*phase}") == 1
+    text = text.replace(".tran 0.1n {6*phase}", ".tran 0.1n {phase}")
+    with pytest.raises(trim_cosim.CosimError, match="ngspice reported: .*d_cosim failed to load"):
+        trim_cosim.parse(trim_cosim.simulate(tmp_path / "run", NETLIST, library, text=text))
 
 
 # deck
