@@ -1463,7 +1463,7 @@ the step from code 7 to 8 runs from 2.27% to 6.30% and the other steps from
 bank's units at 0.42/4.0 µm the same samples gave 0.60% to 7.98% at that
 step, a margin of 0.1 points at each end. The step from 7 to 8 is the
 difference between the eight units of the top group and the seven of the
-three lower groups, and the units are now 0.42 by 8 µm at about 0.27 V of
+three lower groups, and the units are now 0.42 by 8 µm at about 0.28 V of
 overdrive (see Bias core). These figures come from
 ``signoff run signoff/oscillator.toml`` on a copy of this change's working
 tree, before the disabled bench's trip was mended (Disabled current), so the
@@ -1950,8 +1950,8 @@ Sign-off and rows
 
 ``signoff run signoff/bias_core.toml`` runs DRC in Magic and in the KLayout
 deck, LVS with sizes, and the RC extraction, and runs the rows below on the
-extracted netlist at each of the five process corners, at 27 C and 3.3 V and
-at the four supply and temperature extremes. The bench,
+extracted netlist at tt, 27 C and 3.3 V, and at each of the five process
+corners at the four supply and temperature extremes, 21 runs in all. The bench,
 ``benches/bias_core.py``, is a command that writes one deck a run and takes
 the hand model's figures from ``oscillator/model.py`` at the run's supply,
 temperature and sheet resistance. One DC sweep steps through the 16 codes,
@@ -1991,7 +1991,7 @@ source, so it is the current that a device of the diode's size sees.
      - leakage only, a tenth of the oscillator's 100 nA row; a branch left
        on draws a microampere or more (review R3-2)
 
-.. list-table:: Bias core on its extracted netlist, 27 C and 3.3 V and the four extremes
+.. list-table:: Bias core on its extracted netlist, tt at 27 C and 3.3 V and every corner at the four extremes
    :header-rows: 1
 
    * - Corner
@@ -2032,7 +2032,7 @@ source, so it is the current that a device of the diode's size sees.
    * - fs
      - 1.251 to 1.671
      - 5.35 to 7.58
-     - 4.083 to 4.155
+     - 4.083 to 4.154
      - 4.97 to 6.49
      - 0.175 to 0.283
      - 0.265
@@ -2041,8 +2041,8 @@ These figures come from ``signoff run signoff/bias_core.toml`` on the working
 tree committed with these notes, held to cores 0 and 1, which ended in
 SIGNOFF PASS. Every row holds. The nearest to its limit is the model row at
 ff, −40 C, 3.6 V, code 0, 9.89% against 12%. The steps stay within 3.93 and
-4.16% of the code-8 current against one unit's 4.17%, the step from 7 to 8
-being the narrowest at each of the 25 points, since the MSB's switch carries
+4.15% of the code-8 current against one unit's 4.17%, the step from 7 to 8
+being the narrowest at each of the 21 points, since the MSB's switch carries
 eight units and drops the most. The ladder switch drops most at sf, −40 C,
 3.0 V, where the resistors are nominal and the PMOS slow, as on the
 schematic before.
@@ -2063,7 +2063,8 @@ eight units have no path to ``nbias`` while the subcircuit keeps them. It is
 entered twice. ``trim_bit_open_lvs`` fails LVS, where the layout has one
 net more than the schematic. ``trim_bit_open_steps`` fails the row
 ``steps`` on the faulty layout's extracted netlist, where the step from code
-7 to 8 reads −43.4% at fs and falls below zero at every corner. The open
+7 to 8 reads −43.24% at tt, 27 C, 3.3 V. With the row at all five corners,
+an earlier run read −42.73 to −43.44% at that step. The open
 ``group3`` side is a node with no DC path, so ngspice reports a singular
 matrix at each point and its gmin and source stepping fail before the sweep
 goes on. Each run of the faulty cell therefore takes several times as long
@@ -2175,9 +2176,19 @@ rows miss in 4 of the 300 samples, two with a step from code 7 to 8 under
 0.5% (0.38% and −0.004%) and two with that step over 8% (8.01% and 8.45%).
 The other 14 steps stay between 1.81 and 7.28%. The 30 samples of the
 specification's rows are met, but 296 good samples of 300 on the two trim
-rows is a design weakness of the bank (see Schematic sign-off). The
-fix is at the bank's units, larger in area or at a higher current density,
-and it is not made here.
+rows was a design weakness of the bank (review R4-2). The figures above are
+those of the bank with units of 0.42/4.0 µm.
+
+The bank's units are now 0.42/8.0 µm (see Bias core). ``make mc`` on the
+working tree committed with these notes, held to six cores, ran all 300
+samples of the search and then was stopped after 161 complete samples of
+the trim bench, to free the machine for the CI run, so ``mc_report.py``
+wrote no report. From the runs' own logs, every one of the 300 searched
+samples lands between 19.58 and 20.56 MHz, with codes 4 to 14. In the 161
+trim samples the step from code 7 to 8 runs from 2.21 to 6.30% and the other
+steps from 2.87 to 5.69%, and no step is outside 0.5 to 8%. The full run of
+300 trim samples on the new bank has not been made. The DC study of the
+bank's steps on all 300 samples is under Bias core.
 
 Trim register
 -------------

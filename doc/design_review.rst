@@ -244,7 +244,7 @@ test or run marked planned does not exist yet.
        missed the trim rows at that step. The 30 samples in CI passed on
        their seeds, with 0.1 points of margin at each end.
      - The bank's units are 0.42/8.0 µm, which raises their overdrive from
-       about 0.19 to 0.27 V at the same current and shrinks their
+       about 0.19 to 0.28 V at the same current and shrinks their
        threshold mismatch by √2. The bank's core grew from 871 to
        1655 µm². The ladder went to 48 segments of 0.35 × 23.3 µm to
        re-centre the reference current, and the trim table was searched
@@ -252,8 +252,14 @@ test or run marked planned does not exist yet.
      - ``make bank-study`` runs the bias core's DC bench on 300 mismatch
        samples at tt, 27 C, 3.3 V with the units at 8.0 and at 4.0 µm, with
        the Pelgrom estimate from the kit's mismatch parameter beside each
-       sigma (exists, doc/design.rst, Bias core). The bias core's rows
+       sigma. At 8.0 µm the step from 7 to 8 had σ = 0.174 of a unit
+       (estimate 0.183) and no sample outside 0.5 to 8%, and at 4.0 µm
+       σ = 0.327 (estimate 0.369) and 2 samples outside (exists,
+       doc/design.rst, Bias core). The bias core's rows
        ``steps`` and ``steps_pvt`` hold every step within 0.5 to 8% of the
        code-8 current on its extracted netlist, and the oscillator's
        ``trim_monotonic_mc`` and ``trim_step_mc`` hold 30 samples of the
-       trim bench (exist).
+       trim bench (exist). The 300-sample run of the trim bench, ``make
+       mc``, was stopped after 161 samples on the new bank, none of them
+       outside the rows, so that run is still to be made in full
+       (doc/design.rst, Monte Carlo).
