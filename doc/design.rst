@@ -1466,8 +1466,9 @@ difference between the eight units of the top group and the seven of the
 three lower groups, and the units are now 0.42 by 8 µm at about 0.28 V of
 overdrive (see Bias core). These figures come from
 ``signoff run signoff/oscillator.toml`` on a copy of this change's working
-tree, before the disabled bench's trip was mended (Disabled current), so the
-binding rows' figures are those of the commit. The figures of the units at
+tree, before the disabled bench's trip was mended (Disabled current), and
+``.ci/run`` on a clean clone of 765ead2 gave the same figures for every
+binding row. The figures of the units at
 0.42/4.0 µm came from the same command on the working tree committed as
 529c877.
 
@@ -1598,7 +1599,12 @@ fell within that nanosecond stopped with ``en`` part way down and sat half
 enabled. That happened in a run on the way to this design, with the bank's
 units at 8.0 µm and a ladder of 27 segments of 44.0 µm, at ff, 125 C, 3.0 V,
 where the held and pumped copies read 19306 and 27116 nA with ``en`` at
-1.20 V. ``tests/test_bias_benches.py`` has a stand-in whose S4 falls 0.3 ns
+1.20 V. With the bias core and the latch, ``.ci/run`` at 765ead2 read 4.76 to
+21.07 nA as built, 4.44 to 20.04 nA held and 0.67 to 13.06 nA pumped over the
+eight points, each worst at ff, 125 C, 3.6 V, with S5 at 99.999% of vdd or
+more. The same run read start-up times of 0.34 to 0.56 µs (worst at ss,
+125 C, 3.0 V) and decoupling shifts of +0.051% at tt and −0.091% at ff,
+−40 C, 3.6 V. ``tests/test_bias_benches.py`` has a stand-in whose S4 falls 0.3 ns
 after the trip opens, which fails without the latch. The bench prints the
 mean supply current of each copy over the last 100 ns of a 2.3 µs run, 1.9 to 2.0 µs after ``en`` fell, and S5's level at the
 end as a share of vdd. A source on a net name that the oscillator lacks
@@ -2037,9 +2043,11 @@ source, so it is the current that a device of the diode's size sees.
      - 0.175 to 0.283
      - 0.265
 
-These figures come from ``signoff run signoff/bias_core.toml`` on the working
-tree committed with these notes, held to cores 0 and 1, which ended in
-SIGNOFF PASS. Every row holds. The nearest to its limit is the model row at
+These figures come from ``signoff run signoff/bias_core.toml`` held to cores
+0 and 1 on the working tree committed as d76bde0, which ended in SIGNOFF
+PASS, and ``.ci/run`` at 765ead2 gave the same. Those runs also held the
+other four corners at 27 C and 3.3 V, which the rows no longer ask for
+(Run times), and the table leaves those points out. Every row holds. The nearest to its limit is the model row at
 ff, −40 C, 3.6 V, code 0, 9.89% against 12%. The steps stay within 3.93 and
 4.15% of the code-8 current against one unit's 4.17%, the step from 7 to 8
 being the narrowest at each of the 21 points, since the MSB's switch carries
@@ -2373,8 +2381,9 @@ the two cores did not slow each other. At that speed CI leaves 2 of its 60
 minutes, and the oscillator's benches must get cheaper before the extracted
 oscillator's runs are added.
 
-With the bias core, ``signoff run signoff/bias_core.toml`` took 8 min 2 s
-held to cores 0 and 1 while ``make mc`` ran on the other six, with 246 s for
+With the bias core, ``signoff run signoff/bias_core.toml`` on the working
+tree committed as d76bde0 took 8 min 2 s held to cores 0 and 1 while
+``make mc`` ran on the other six, with 246 s for
 its 25 runs of the DC bench, 236 s for the two fault runs (the steps fault's
 five runs are slow, see Bias core) and about 20 s for DRC, LVS and
 extraction. An earlier version of its rows, at nine supply and temperature
@@ -2386,6 +2395,16 @@ CPU, while the bias core's runs used cores 0 and 1. That is twice the CPU of
 the run at 529c877, and the benches have grown since (start-up, disabled
 current and decoupling), but the two loads were not separated. The time of
 ``.ci/run`` at the end of this section is the figure that we plan with.
+
+``.ci/run`` on a clean clone of commit 765ead2, with an empty HOME and held
+to cores 0 and 1 with nothing else running on the machine, took 56 min 37 s
+and was green. The oscillator's rows took 2569 s of it, the bias core's 230 s
+for its rows and 198 s for its two faults, the primitives' sign-off about
+4 min and the 640 tests 193 s. That leaves under 4 of the 60 minutes, so
+commit 4134f73 runs the bias core's rows at 27 C and 3.3 V at tt only, with
+the four extremes at every corner, which takes its runs from 25 to 21 and
+the steps fault's from five to one. The CI run of that commit is not
+recorded here.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The
