@@ -82,8 +82,16 @@ sample:
 cv:
 	$(PYTHON) benches/cv.py
 
-model: schematic
-	$(PYTHON) -m oscillator.model
+# the model beside ngspice on the schematic, then on the ring with the extracted stage cells
+MODEL_JOBS ?= 2
+CELLS := starved_inverter starved_inverter_pull mos_capacitor_vss
+
+model: layouts schematic
+	$(PYTHON) -m oscillator.model --jobs $(MODEL_JOBS)
+	signoff extract signoff/primitives.toml $(CELLS) --to build/cells
+	$(PYTHON) -m oscillator.netlist build/spice/ring_oscillator.spice build/cells \
+		--out build/spice/ring_oscillator_cells.spice
+	$(PYTHON) -m oscillator.model --jobs $(MODEL_JOBS) --netlist build/spice/ring_oscillator_cells.spice
 
 divider: schematic
 	$(PYTHON) benches/divider_reference.py

@@ -66,8 +66,8 @@ while low < high
   let freqs[code] = measured_mhz
   let runs = runs + 1
   echo "search: code $&code gives $&measured_mhz MHz"
-  echo "window $&runs $&t_first $&t_last $&measured_mhz" >> crossings.txt
-  write crossings.raw v(clk) v(vdd)
+  echo "window $&runs $&t_first $&t_last $&measured_mhz $&code" >> crossings.txt
+  write crossings.raw v(clk) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3)
   if measured_mhz < target_mhz
     let low = code + 1
   else

@@ -51,7 +51,8 @@ let freq_mhz = 5e-6 / (t_last - t_first)
 let idd_ua = -supply * 1e6
 let duty_pct = (t_fall - t_first) * freq_mhz * 1e8
 print freq_mhz idd_ua duty_pct
-echo "window 1 $&t_first $&t_last $&freq_mhz" > crossings.txt
-write crossings.raw v(clk) v(vdd)
+let table_code = @vcode[dc]
+echo "window 1 $&t_first $&t_last $&freq_mhz $&table_code" > crossings.txt
+write crossings.raw v(clk) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end

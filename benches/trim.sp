@@ -50,7 +50,7 @@ while code < 16
   let freq_mhz = measured * 1e-6 / (t_last - t_first)
   let freqs[code] = freq_mhz
   print freq_mhz
-  echo "window 1 $&t_first $&t_last $&freq_mhz" >> crossings.txt
+  echo "window 1 $&t_first $&t_last $&freq_mhz $&code" >> crossings.txt
   let code = code + 1
 end
 

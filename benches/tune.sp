@@ -47,7 +47,8 @@ meas tran t_first when v(clk)=$&half rise=3
 meas tran t_last when v(clk)=$&half rise=8
 let freq_mhz = 5e-6 / (t_last - t_first)
 print freq_mhz
-echo "window 1 $&t_first $&t_last $&freq_mhz" > crossings.txt
-write crossings.raw v(clk) v(vdd)
+let table_code = @vcode[dc]
+echo "window 1 $&t_first $&t_last $&freq_mhz $&table_code" > crossings.txt
+write crossings.raw v(clk) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end

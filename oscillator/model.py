@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,23 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import batch  # noqa: E402
-import cv  # noqa: E402
 import ladder  # noqa: E402
 
-from oscillator import schematic  # noqa: E402
+from oscillator import netlist, schematic  # noqa: E402
 
 STAGES = 5
 VDD = 3.3
 CELSIUS = 27.0
 CODES = (0, 8, 15)
+# the centre first, then the supply and temperature extremes
+POINTS = ((3.3, 27.0), (3.0, -40.0), (3.0, 125.0), (3.6, -40.0), (3.6, 125.0))
 TARGET_MHZ = 20.0
 KELVIN = 273.15
 
-COX = cv.EPSROX * cv.EPSILON0 / cv.TOXE * 1e-12     # F/um2
 # mean C over the 0 to 3.3 V swing against the plate, well at vss (make cv, tt)
 SWING_FACTOR = 0.92
-# the stage's own junctions and wiring, from the stage bench's estimate
-JUNCTION = 2.0e-15
 # the stretch of the period by the thresholds, in V (architecture, Signal path)
 STRETCH_OFFSET = 0.4
 # restoring inverter's load and crowbar, flip-flop clock gates, at the ring frequency
@@ -176,13 +175,13 @@ def currents(design, kit, vdd, celsius, code):
                     _mirror("p", pdiode, starve_p, feed_current, celsius))
 
 
-def stage_capacitance(design):
-    """MOS capacitor over the swing, the next stage's input gates, and the junctions."""
-    cap = design["stage_capacitor"]
-    stage = design["stage"]
-    plate = COX * cap["width"] * cap["length"] * cap["fingers"]
-    gates = COX * 2 * (stage["wn"] + stage["wp"]) * stage["length"]
-    return SWING_FACTOR * plate + gates + JUNCTION
+def stage_nodes(path, vdd, cards=None):
+    """Capacitance of each stage node of the netlist at the supply, from the tt cards."""
+    cards = netlist.cards(kit_folder()) if cards is None else cards
+    try:
+        return netlist.stage_capacitances(path, cards, vdd, SWING_FACTOR)
+    except netlist.NetlistError as error:
+        raise ModelError(str(error)) from None
 
 
 def threshold_sum(design, celsius):
@@ -215,9 +214,9 @@ class Prediction:
     supply: float
 
 
-def predict(design, kit, vdd=VDD, celsius=CELSIUS, code=8):
+def predict(design, kit, capacitance, vdd=VDD, celsius=CELSIUS, code=8):
     i = currents(design, kit, vdd, celsius, code)
-    c = stage_capacitance(design)
+    c = capacitance
     thresholds = threshold_sum(design, celsius)
     first = output_frequency(ring_frequency(i.stage, c, vdd))
     ring = ring_frequency_stretched(i.stage, c, vdd, thresholds)
@@ -229,11 +228,13 @@ def predict(design, kit, vdd=VDD, celsius=CELSIUS, code=8):
     return Prediction(code, i, c, first, stretched, i.bias + ring_supply + output)
 
 
-def size(kit, design=None, target_mhz=TARGET_MHZ, vdd=VDD, celsius=CELSIUS, reference=1.75e-6,
-         capacitance=8e-15, step=0.043, width=0.35, segment_length=49.5, ratio=4):
+def size(kit, design=None, node_capacitance=None, target_mhz=TARGET_MHZ, vdd=VDD, celsius=CELSIUS,
+         reference=1.75e-6, capacitance=8e-15, step=0.043, width=0.35, segment_length=49.5,
+         ratio=4):
     """Sizes from the targets: ladder segments for the reference current, base units for the
     trim step at the centre code, the stage current that the capacitance needs, and, with a
-    design, the diode length and reference units for a mirror ratio of stage to diode."""
+    design and its netlist's stage capacitance, the diode length and reference units for a
+    mirror ratio of stage to diode."""
     shape = ladder.Geometry(width, segment_length, 1)
     segment = ladder.hand(kit, shape, celsius)
     drop = 1.2      # V_SG of the reference diode, first guess
@@ -247,15 +248,17 @@ def size(kit, design=None, target_mhz=TARGET_MHZ, vdd=VDD, celsius=CELSIUS, refe
              "stage_ua_stretched": stretched * 1e6}
     if design is None:
         return sizes
+    if node_capacitance is None:
+        raise ModelError("sizes from a design need the stage capacitance of its netlist")
     # a diode of one finger, ratio times weaker than the two-finger starving NMOS
     stage, bank = design["stage"], design["bank"]
     diode_length = ratio * stage["starve_n"] * design["nbias_diode"]["width"] / (2 * stage["wn"])
-    need = ring * STAGES * stage_capacitance(design) * vdd
+    need = ring * STAGES * node_capacitance * vdd
     units = (base + 8) * reference * ratio / need
     unit_current = reference / units
     vt, k = device("p", bank["length"], celsius)
     overdrive = math.sqrt(2 * unit_current / (k * bank["width"] / bank["length"]))
-    sizes.update({"stage_capacitance_ff": stage_capacitance(design) * 1e15,
+    sizes.update({"stage_capacitance_ff": node_capacitance * 1e15,
                   "stage_ua_at_that_c": need * 1e6, "diode_length_um": diode_length,
                   "reference_units": units, "unit_overdrive_v": overdrive})
     return sizes
@@ -317,16 +320,57 @@ def simulate(netlist, code, folder, vdd=VDD, celsius=CELSIUS):
     return parse(log.read_text())
 
 
-def table(predictions, simulated):
-    rows = [("Code", "I_stage (uA)", "C (fF)", "f first order", "f stretched", "f ngspice",
-             "I_dd model (uA)", "I_dd ngspice (uA)")]
-    for p in predictions:
-        mhz, ua = simulated[p.code]
-        rows.append((str(p.code), f"{p.currents.stage * 1e6:.2f}", f"{p.capacitance * 1e15:.2f}",
-                     f"{p.clk_first_order / 1e6:.2f}", f"{p.clk_stretched / 1e6:.2f}",
-                     f"{mhz:.2f}", f"{p.supply * 1e6:.1f}", f"{ua:.1f}"))
+def columns(rows):
     widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
     return "\n".join("  ".join(c.rjust(w) for c, w in zip(r, widths)) for r in rows) + "\n"
+
+
+def percent(model, reference):
+    return f"{100 * (model / reference - 1):+.1f}"
+
+
+def node_table(nodes):
+    rows = [("Node", "gates", "overlaps", "MOS capacitor", "junctions", "wiring", "total")]
+    for n in nodes:
+        rows.append((n.node, *(f"{x * 1e15:.2f}" for x in (n.gates, n.overlaps, n.mos_capacitor,
+                                                              n.junctions, n.wiring, n.total))))
+    rows.append(("mean", "", "", "", "", "", f"{netlist.mean_capacitance(nodes) * 1e15:.2f}"))
+    return columns(rows)
+
+
+def junction_note(nodes):
+    terminals = sum(n.terminals for n in nodes)
+    drawn = sum(n.drawn for n in nodes)
+    if drawn == 0:
+        return (f"No drain or source on the stage nodes has an area or perimeter ({terminals} "
+                "terminals), so the junctions are the gate-edge sidewalls (cjswg W) alone.\n")
+    return f"{drawn} of {terminals} drains and sources on the stage nodes have area or perimeter.\n"
+
+
+def table(predictions, simulated):
+    rows = [("VDD", "T (C)", "Code", "I_stage (uA)", "C (fF)", "f first order", "f stretched",
+             "f ngspice", "first (%)", "stretched (%)", "I_dd model", "I_dd ngspice", "I_dd (%)")]
+    for (vdd, celsius, code), p in predictions.items():
+        mhz, ua = simulated[(vdd, celsius, code)]
+        first, stretched = p.clk_first_order / 1e6, p.clk_stretched / 1e6
+        rows.append((f"{vdd:g}", f"{celsius:g}", str(code), f"{p.currents.stage * 1e6:.2f}",
+                     f"{p.capacitance * 1e15:.2f}", f"{first:.2f}", f"{stretched:.2f}",
+                     f"{mhz:.2f}", percent(first, mhz), percent(stretched, mhz),
+                     f"{p.supply * 1e6:.1f}", f"{ua:.1f}", percent(p.supply * 1e6, ua)))
+    return columns(rows)
+
+
+def drift_table(predictions, simulated, code=8):
+    centre = (*POINTS[0], code)
+    rows = [("VDD", "T (C)", "first order (%)", "stretched (%)", "ngspice (%)")]
+    for vdd, celsius in POINTS[1:]:
+        point = (vdd, celsius, code)
+        rows.append((f"{vdd:g}", f"{celsius:g}",
+                     percent(predictions[point].clk_first_order,
+                             predictions[centre].clk_first_order),
+                     percent(predictions[point].clk_stretched, predictions[centre].clk_stretched),
+                     percent(simulated[point][0], simulated[centre][0])))
+    return columns(rows)
 
 
 # square-law fit
@@ -404,6 +448,7 @@ def main(argv=None):
     parser.add_argument("--design", default=str(schematic.DESIGN))
     parser.add_argument("--netlist", default="build/spice/ring_oscillator.spice")
     parser.add_argument("--out", default="build/model")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
         design = schematic.read(args.design)
@@ -413,17 +458,35 @@ def main(argv=None):
                 print(f"    {key!r}: Device({d.vt}, {d.k:.3g}, {d.vt_slope}, "
                       f"{d.mobility_exponent}),".replace("'", '"'))
             return 0
+        cards = netlist.cards(kit_folder())
+        supplies = sorted({vdd for vdd, _ in POINTS})
+        nodes = {vdd: stage_nodes(args.netlist, vdd, cards) for vdd in supplies}
         if args.action == "size":
-            for key, value in size(kit, design).items():
+            stage = netlist.mean_capacitance(nodes[VDD])
+            for key, value in size(kit, design, stage).items():
                 print(f"{key:22s} {value:.4g}")
             return 0
-        predictions = [predict(design, kit, code=code) for code in CODES]
-        simulated = {}
-        for code in CODES:
-            simulated[code] = simulate(args.netlist, code, Path(args.out) / f"code{code}")
-        print(f"tt, {CELSIUS:g} C, {VDD:g} V, the schematic {args.netlist}, output in MHz")
+        predictions = {}
+        for vdd, celsius in POINTS:
+            capacitance = netlist.mean_capacitance(nodes[vdd])
+            for code in CODES:
+                predictions[(vdd, celsius, code)] = predict(design, kit, capacitance, vdd,
+                                                            celsius, code)
+        folder = Path(args.out) / Path(args.netlist).stem
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            runs = {point: pool.submit(simulate, args.netlist, point[2],
+                                       folder / f"vdd{point[0]:g}_t{point[1]:g}_code{point[2]}",
+                                       point[0], point[1])
+                    for point in predictions}
+            simulated = {point: run.result() for point, run in runs.items()}
+        print(f"{args.netlist}, tt, stage nodes at {VDD:g} V in fF")
+        print(node_table(nodes[VDD]), end="")
+        print(junction_note(nodes[VDD]), end="")
+        print("\nmodel beside ngspice, output in MHz, supply in uA, disagreement against ngspice")
         print(table(predictions, simulated), end="")
-    except (ModelError, schematic.DesignError, OSError) as error:
+        print(f"\ndrift of code 8 from {VDD:g} V, {CELSIUS:g} C")
+        print(drift_table(predictions, simulated), end="")
+    except (ModelError, netlist.NetlistError, schematic.DesignError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -30,10 +30,10 @@ def _dipped(level, depth):
 def test_summary_finds_min_and_max_in_either_order():
     rising = np.linspace(2e-15, 5e-15, cv.POINTS)
     s = cv.summarize(VG, rising)
-    assert s["min"] == pytest.approx(2e-15) and s["v_min"] == 0.0
+    assert s["min"] == pytest.approx(2e-15, abs=0) and s["v_min"] == 0.0
     falling = rising[::-1]
     s = cv.summarize(VG, falling)
-    assert s["min"] == pytest.approx(falling[VG <= cv.VDD + 1e-6].min())
+    assert s["min"] == pytest.approx(falling[VG <= cv.VDD + 1e-6].min(), abs=0)
     assert s["v_min"] == pytest.approx(cv.VDD)
 
 
@@ -57,7 +57,7 @@ def test_summary_without_a_report_point_fails():
 
 def test_hand_capacitance_is_the_oxide_plate():
     # 3.9 * 8.854e-12 / 11.75e-9 F/m2 is 2.939 fF/um2, over 2 * 0.84 * 1.0 um2
-    assert cv.hand_capacitance(0.84, 1.0, 2) == pytest.approx(4.937e-15, rel=1e-3)
+    assert cv.hand_capacitance(0.84, 1.0, 2) == pytest.approx(4.937e-15, rel=1e-3, abs=0)
 
 
 # ladder temperature deck

@@ -32,11 +32,30 @@ def clock(rises, falls, stop):
     return times, values
 
 
-def plot_bytes(times, values, title="synthetic"):
+def pins(times, changes):
+    """Trim pin voltages at each time. changes holds (start of the pins' ramp, code), the
+    first at time zero; each pin crosses VDD/2 half an edge after its ramp starts."""
+    values = []
+    for time in times:
+        code = changes[0][1]
+        bits = [VDD * (code >> bit & 1) for bit in range(4)]
+        for start, new in changes[1:]:
+            if time <= start:
+                break
+            share = min((time - start) / EDGE, 1.0)
+            bits = [old + share * (VDD * (new >> bit & 1) - old) for bit, old in enumerate(bits)]
+        values.append(bits)
+    return values
+
+
+def plot_bytes(times, values, title="synthetic", changes=((0.0, 0),)):
     head = (f"Title: {title}\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
-            f"No. Variables: 3\nNo. Points: {len(times)}\nVariables:\n"
-            "\t0\ttime\ttime\n\t1\tv(clk)\tvoltage\n\t2\tv(vdd)\tvoltage\nBinary:\n")
-    data = b"".join(struct.pack("<3d", t, v, VDD) for t, v in zip(times, values))
+            f"No. Variables: 7\nNo. Points: {len(times)}\nVariables:\n"
+            "\t0\ttime\ttime\n\t1\tv(clk)\tvoltage\n\t2\tv(vdd)\tvoltage\n"
+            + "".join(f"\t{3 + bit}\tv(trim{bit})\tvoltage\n" for bit in range(4))
+            + "Binary:\n")
+    data = b"".join(struct.pack("<7d", t, v, VDD, *bits)
+                    for t, v, bits in zip(times, values, pins(times, list(changes))))
     return head.encode() + data
 
 
@@ -53,9 +72,13 @@ def crossing_times(edges):
 
 
 def run_folder(tmp_path, plots, windows):
+    """Writes the plots and the windows, each (plot, t_first, t_last, freq[, code])."""
     (tmp_path / crossings.WAVES).write_bytes(b"".join(plots))
-    (tmp_path / crossings.WINDOWS).write_text(
-        "".join(f"window {p} {a:.6g} {b:.6g} {f:.6g}\n" for p, a, b, f in windows))
+    lines = []
+    for plot, t_first, t_last, freq, *code in windows:
+        lines.append(f"window {plot} {t_first:.9g} {t_last:.9g} {freq:.9g} "
+                     f"{code[0] if code else 0}\n")
+    (tmp_path / crossings.WINDOWS).write_text("".join(lines))
     return tmp_path
 
 
@@ -118,7 +141,7 @@ def test_window_taken_from_the_meas_not_from_the_plot(tmp_path):
 def test_windows_of_several_plots_in_order(tmp_path):
     slow, fast = periodic(period=60e-9), periodic(period=40e-9)
     plots = [plot_bytes(*clock(*slow)), plot_bytes(*clock(*fast))]
-    windows = [(1, *measured(slow[0], 1, 5)), (2, *measured(fast[0], 2, 7)),
+    windows = [(1, *measured(slow[0], 2, 6)), (2, *measured(fast[0], 2, 7)),
                (2, *measured(fast[0], 3, 8)[:2], 1.01 * measured(fast[0], 3, 8)[2])]
     errors = crossings.count_errors(run_folder(tmp_path, plots, windows))
     assert errors[0] < 1e-3 and errors[1] < 1e-3
@@ -169,10 +192,13 @@ def test_raw_without_the_clock_fails(tmp_path):
         crossings.count_errors(folder)
 
 
-@pytest.mark.parametrize("line", ["window 1 1e-7 3e-7", "window 1 1e-7 3e-7 twenty",
-                                  "frame 1 1e-7 3e-7 20", "window 1 3e-7 1e-7 20",
-                                  "window 0 1e-7 3e-7 20", "window 1 1e-7 3e-7 -20",
-                                  "window 1 1e-7 3e-7 nan"])
+@pytest.mark.parametrize("line", ["window 1 1e-7 3e-7 0", "window 1 1e-7 3e-7 twenty 0",
+                                  "frame 1 1e-7 3e-7 20 0", "window 1 3e-7 1e-7 20 0",
+                                  "window 0 1e-7 3e-7 20 0", "window 1 1e-7 3e-7 -20 0",
+                                  "window 1 1e-7 3e-7 nan 0", "window 1 1e-7 3e-7 20",
+                                  "window 1 1e-7 3e-7 20 16", "window 1 1e-7 3e-7 20 -1",
+                                  "window 1 1e-7 3e-7 20 7.5", "window 1 1e-7 3e-7 20 eight",
+                                  "window 1 1e-7 3e-7 20 8 8"])
 def test_garbled_window_line_fails(tmp_path, line):
     folder = good_folder(tmp_path)
     (folder / crossings.WINDOWS).write_text(line + "\n")
@@ -189,7 +215,7 @@ def test_empty_window_file_fails(tmp_path):
 
 def test_window_past_the_plot_fails(tmp_path):
     folder = good_folder(tmp_path)
-    (folder / crossings.WINDOWS).write_text("window 1 1e-7 9e-7 20\n")
+    (folder / crossings.WINDOWS).write_text("window 1 1e-7 9e-7 20 0\n")
     with pytest.raises(crossings.CountError, match="outside the plot"):
         crossings.count_errors(folder)
 
@@ -253,3 +279,77 @@ write crossings.raw v(clk) v(vdd)
                                        1.65)
     assert rises[0] == pytest.approx(10.5e-9, abs=1e-12)
     assert rises[3] - rises[0] == pytest.approx(150e-9, abs=1e-12)
+
+
+# window placement
+
+def trim_run(tmp_path, shift=0, change_after=1e-9, codes=(6, 7, 8), labels=None):
+    """A trim bench's plot: each code holds for eight periods and the pins cross VDD/2
+    change_after the eighth rising crossing. Each code's window runs from its segment's
+    third rising edge to its eighth, moved by shift edges, and is labelled with the code."""
+    rises, falls, stop = periodic(count=8 * len(codes))
+    times = crossing_times(rises)
+    changes = [(0.0, codes[0])]
+    for index, code in enumerate(codes[1:], 1):
+        changes.append((times[8 * index - 1] + change_after - EDGE / 2, code))
+    windows = []
+    for index, code in enumerate(labels or codes):
+        first, last = 8 * index + 2 + shift, 8 * index + 7 + shift
+        if 0 <= first and last < len(rises):
+            windows.append((1, *measured(rises, first, last), code))
+    waves = plot_bytes(*clock(rises, falls, stop), changes=changes)
+    return run_folder(tmp_path, [waves], windows)
+
+
+def test_windows_inside_their_codes_pass(tmp_path):
+    errors = crossings.count_errors(trim_run(tmp_path))
+    assert len(errors) == 3 and max(errors) < 1e-3
+
+
+def test_window_shifted_four_edges_later_fails(tmp_path):
+    with pytest.raises(crossings.CountError, match="runs past the end of its segment"):
+        crossings.count_errors(trim_run(tmp_path, shift=4))
+
+
+def test_window_shifted_four_edges_earlier_fails(tmp_path):
+    with pytest.raises(crossings.CountError, match="lies in the segment of code 6"):
+        crossings.count_errors(trim_run(tmp_path, shift=-4))
+
+
+def test_window_shifted_by_a_whole_code_fails(tmp_path):
+    # Every window then counts whole periods of one code, so the count agrees.
+    with pytest.raises(crossings.CountError, match="of code 6 lies in the segment of code 7"):
+        crossings.count_errors(trim_run(tmp_path, shift=8))
+
+
+def test_window_one_edge_early_fails(tmp_path):
+    with pytest.raises(crossings.CountError, match="starts 1 rising edges into its segment"):
+        crossings.count_errors(trim_run(tmp_path, shift=-1))
+
+
+def test_pins_changing_just_before_the_last_edge_fail(tmp_path):
+    with pytest.raises(crossings.CountError, match="runs past the end"):
+        crossings.count_errors(trim_run(tmp_path, change_after=-0.1e-9))
+
+
+def test_pins_changing_just_after_the_last_edge_pass(tmp_path):
+    assert max(crossings.count_errors(trim_run(tmp_path, change_after=0.1e-9))) < 1e-3
+
+
+def test_window_labelled_with_another_code_fails(tmp_path):
+    with pytest.raises(crossings.CountError, match="of code 9 lies in the segment of code 8"):
+        crossings.count_errors(trim_run(tmp_path, codes=(8,), labels=(9,)))
+
+
+def test_code_read_from_every_pin(tmp_path):
+    # codes 1, 2, 4 and 8 each set one pin alone
+    errors = crossings.count_errors(trim_run(tmp_path, codes=(1, 2, 4, 8)))
+    assert len(errors) == 4 and max(errors) < 1e-3
+
+
+def test_raw_without_a_trim_pin_fails(tmp_path):
+    folder = trim_run(tmp_path)
+    data = (folder / crossings.WAVES).read_bytes()
+    (folder / crossings.WAVES).write_bytes(data.replace(b"v(trim2)", b"v(trimx)"))
+    with pytest.raises(crossings.CountError, match="no vector v\\(trim2\\)"):
+        crossings.count_errors(folder)

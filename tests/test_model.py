@@ -8,9 +8,12 @@ from oscillator import model, schematic
 
 DESIGN = schematic.read()
 KIT = model.ladder_kit(model.tt_header())
+# the schematic's mean stage node at 3.3 and 3.6 V (tests/test_netlist.py holds the method)
+C_SCHEMATIC = 9.385e-15
+C_SCHEMATIC_36 = 9.383e-15
 
 
-def hand_chain(celsius, code=8, vdd=3.3, kit=KIT):
+def hand_chain(celsius, code=8, vdd=3.3, kit=KIT, capacitance=C_SCHEMATIC):
     """The bias chain and first-order frequency worked out in closed form, without the
     model's own solver or mirror code."""
     d = DESIGN
@@ -39,8 +42,6 @@ def hand_chain(celsius, code=8, vdd=3.3, kit=KIT):
     vt_s, k_s = fit("p", d["stage"]["starve_p"])
     stage_p = 0.5 * k_s * 2 * 0.42 / d["stage"]["starve_p"] * (overdrive + vt_d - vt_s) ** 2
     stage = 2 / (1 / stage_n + 1 / stage_p)
-    # 0.92 * Cox * 0.84 * 1.0 * 2 + Cox * 2 * (0.42 + 0.42) * 0.5 + 2 fF, Cox 2.939 fF/um2
-    capacitance = (0.92 * 2.939 * 1.68 + 2.939 * 0.84 + 2.0) * 1e-15
     return reference, stage, capacitance, stage / (5 * capacitance * vdd) / 2
 
 
@@ -54,7 +55,7 @@ def test_hand_computed_case():
 
 
 def test_output_is_half_the_ring():
-    p = model.predict(DESIGN, KIT, code=8)
+    p = model.predict(DESIGN, KIT, C_SCHEMATIC, code=8)
     ring = p.currents.stage / (5 * p.capacitance * 3.3)
     assert p.clk_first_order == pytest.approx(ring / 2, rel=1e-9)
     assert p.clk_first_order != pytest.approx(ring, rel=0.2)
@@ -63,11 +64,7 @@ def test_output_is_half_the_ring():
 def test_stretched_form():
     # 2 * 3.3 - 1.6 - 0.4 = 4.6 V of swing in place of 3.3 V
     ring = model.ring_frequency_stretched(5e-6, 10e-15, 3.3, 1.6)
-    assert ring == pytest.approx(5e-6 / (5 * 10e-15 * 4.6), rel=1e-9)
-
-
-def test_stage_capacitance_by_hand():
-    assert model.stage_capacitance(DESIGN) == pytest.approx(9.01e-15, rel=2e-3)
+    assert ring == pytest.approx(5e-6 / (5 * 10e-15 * 4.6), rel=1e-9, abs=0)
 
 
 # the chain against the closed form
@@ -75,28 +72,41 @@ def test_stage_capacitance_by_hand():
 @pytest.mark.parametrize("celsius", [27, -40, 125])
 def test_chain_matches_the_closed_form(celsius):
     reference, stage, capacitance, clk = hand_chain(celsius)
-    p = model.predict(DESIGN, KIT, celsius=celsius, code=8)
+    p = model.predict(DESIGN, KIT, C_SCHEMATIC, celsius=celsius, code=8)
     assert p.currents.reference == pytest.approx(reference, rel=1e-6)
     assert p.currents.stage == pytest.approx(stage, rel=1e-6)
-    assert p.capacitance == pytest.approx(capacitance, rel=2e-3)
+    assert p.capacitance == pytest.approx(capacitance, rel=2e-3, abs=0)
     assert p.clk_first_order == pytest.approx(clk, rel=2e-3)
 
 
-def test_clock_at_27_c_by_hand():
-    # I_ref 1.842 uA, bank 24/32 of it, C 9.01 fF: 21.53 MHz
-    p = model.predict(DESIGN, KIT, code=8)
+def test_clock_at_27_c_in_closed_form():
+    # I_ref 1.842 uA, bank 24/32 of it, C 9.385 fF: 20.66 MHz
+    p = model.predict(DESIGN, KIT, C_SCHEMATIC, code=8)
     assert p.currents.reference == pytest.approx(1.842e-6, rel=1e-3)
     assert p.currents.bank == pytest.approx(1.842e-6 * 24 / 32, rel=1e-3)
-    assert p.clk_first_order == pytest.approx(21.53e6, rel=2e-3)
+    assert p.clk_first_order == pytest.approx(20.66e6, rel=2e-3)
 
 
 def test_clock_at_minus_40_and_125_c():
-    cold = model.predict(DESIGN, KIT, celsius=-40, code=8).clk_first_order
-    hot = model.predict(DESIGN, KIT, celsius=125, code=8).clk_first_order
+    cold = model.predict(DESIGN, KIT, C_SCHEMATIC, celsius=-40, code=8).clk_first_order
+    hot = model.predict(DESIGN, KIT, C_SCHEMATIC, celsius=125, code=8).clk_first_order
     assert cold == pytest.approx(hand_chain(-40)[3], rel=2e-3)
     assert hot == pytest.approx(hand_chain(125)[3], rel=2e-3)
-    assert cold == pytest.approx(22.00e6, rel=2e-3)
-    assert hot == pytest.approx(20.77e6, rel=2e-3)
+    assert cold == pytest.approx(21.13e6, rel=2e-3)
+    assert hot == pytest.approx(19.94e6, rel=2e-3)
+
+
+def test_extreme_at_3_6_v_and_125_c():
+    reference, stage, _, clk = hand_chain(125, vdd=3.6, capacitance=C_SCHEMATIC_36)
+    p = model.predict(DESIGN, KIT, C_SCHEMATIC_36, vdd=3.6, celsius=125, code=8)
+    assert p.currents.reference == pytest.approx(reference, rel=1e-6)
+    assert p.currents.stage == pytest.approx(stage, rel=1e-6)
+    assert p.clk_first_order == pytest.approx(clk, rel=1e-6)
+    # I_ref 2.064 uA, stage 6.931 uA; 6.931 uA / (5 x 9.383 fF x 3.6 V) / 2 = 20.52 MHz
+    assert p.currents.reference == pytest.approx(2.064e-6, rel=1e-3)
+    assert p.currents.stage == pytest.approx(6.931e-6, rel=1e-3)
+    assert p.clk_first_order == pytest.approx(20.52e6, rel=1e-3)
+    assert p.clk_first_order != pytest.approx(2 * 20.52e6, rel=0.2)
 
 
 def test_ladder_coefficient_is_carried():
@@ -108,23 +118,23 @@ def test_ladder_coefficient_is_carried():
              / model.ladder_resistance(instance, KIT, -40))
     assert ratio == pytest.approx(1278.1 / 1171.2, rel=1e-3)
     flat = dataclasses.replace(KIT, tc1=0.0, tc2=0.0)
-    with_tc = model.predict(DESIGN, KIT, celsius=125).currents.reference
-    without = model.predict(DESIGN, flat, celsius=125).currents.reference
+    with_tc = model.predict(DESIGN, KIT, C_SCHEMATIC, celsius=125).currents.reference
+    without = model.predict(DESIGN, flat, C_SCHEMATIC, celsius=125).currents.reference
     assert without / with_tc > 1.05
 
 
 def test_code_sets_the_bank():
-    low = model.predict(DESIGN, KIT, code=0).currents
-    high = model.predict(DESIGN, KIT, code=15).currents
+    low = model.predict(DESIGN, KIT, C_SCHEMATIC, code=0).currents
+    high = model.predict(DESIGN, KIT, C_SCHEMATIC, code=15).currents
     assert high.bank / low.bank == pytest.approx(31 / 16, rel=1e-9)
-    assert model.predict(DESIGN, KIT, code=15).clk_first_order > model.predict(
-        DESIGN, KIT, code=0).clk_first_order
+    assert model.predict(DESIGN, KIT, C_SCHEMATIC, code=15).clk_first_order > model.predict(
+        DESIGN, KIT, C_SCHEMATIC, code=0).clk_first_order
 
 
 @pytest.mark.parametrize("code", [-1, 16, 7.5])
 def test_code_out_of_range_fails(code):
     with pytest.raises(model.ModelError, match="code"):
-        model.predict(DESIGN, KIT, code=code)
+        model.predict(DESIGN, KIT, C_SCHEMATIC, code=code)
 
 
 def test_length_without_a_fit_fails():
@@ -141,15 +151,20 @@ def test_sizes_from_the_targets():
 
 
 def test_mirror_and_bank_sizes_from_the_design():
-    sizes = model.size(KIT, DESIGN)
+    sizes = model.size(KIT, DESIGN, C_SCHEMATIC)
     # 4 x 1.0 um x 0.42 / (2 x 0.42) = 2.0 um
     assert sizes["diode_length_um"] == pytest.approx(2.0)
-    # 40 MHz x 5 x 9.01 fF x 3.3 V = 5.95 uA, and 24 x 1.75 uA x 4 / 5.95 uA = 28.2 units
-    assert sizes["stage_ua_at_that_c"] == pytest.approx(5.95, rel=2e-3)
-    assert sizes["reference_units"] == pytest.approx(28.2, rel=3e-3)
-    # 62 nA a unit through 0.42/8.0 um at 29.3 uA/V2: 0.284 V
-    assert sizes["unit_overdrive_v"] == pytest.approx(0.284, rel=5e-3)
+    # 40 MHz x 5 x 9.385 fF x 3.3 V = 6.19 uA, and 24 x 1.75 uA x 4 / 6.19 uA = 27.1 units
+    assert sizes["stage_ua_at_that_c"] == pytest.approx(6.194, rel=2e-3)
+    assert sizes["reference_units"] == pytest.approx(27.12, rel=3e-3)
+    # 64.5 nA a unit through 0.42/8.0 um at 29.3 uA/V2: 0.290 V
+    assert sizes["unit_overdrive_v"] == pytest.approx(0.290, rel=5e-3)
     assert sizes["stage_ua_first_order"] == pytest.approx(40e6 * 5 * 8e-15 * 3.3 * 1e6)
+
+
+def test_sizes_from_a_design_need_its_capacitance():
+    with pytest.raises(model.ModelError, match="stage capacitance"):
+        model.size(KIT, DESIGN)
 
 
 # square-law fit
@@ -207,3 +222,22 @@ def test_gate_deck_without_one_code_line_fails():
     text = model.GATE.read_text().replace(".param code=8\n", "")
     with pytest.raises(model.ModelError, match="one .param code"):
         model.deck("net.spice", 8, text=text)
+
+
+# printed comparison
+
+def test_disagreement_is_model_over_ngspice():
+    assert model.percent(20.66, 19.79) == "+4.4"
+    assert model.percent(19.79, 20.66) == "-4.2"
+
+
+def test_drift_is_taken_from_the_centre():
+    predictions = {(vdd, celsius, 8): model.predict(DESIGN, KIT, C_SCHEMATIC, vdd, celsius, 8)
+                   for vdd, celsius in model.POINTS}
+    simulated = {point: (20.0, 20.0) for point in predictions}
+    simulated[(3.3, 27.0, 8)] = (19.0, 20.0)
+    lines = model.drift_table(predictions, simulated).splitlines()
+    assert len(lines) == 5
+    assert all(line.split()[-1] == "+5.3" for line in lines[1:])
+    hot = predictions[(3.6, 125.0, 8)].clk_first_order / predictions[(3.3, 27.0, 8)].clk_first_order
+    assert lines[4].split()[2] == f"{100 * (hot - 1):+.1f}"

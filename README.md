@@ -38,7 +38,7 @@ Several studies run outside CI, and their results are in `doc/design.rst` and
 |---|---|
 | `make mc` | 300 mismatch samples of the search and trim benches at tt, with a short report (`build/mc/report.md`) |
 | `make bank-study` | 300 mismatch samples of the bias core's DC bench at tt, with the bank's units as built and at 0.42/4.0 µm, beside Pelgrom's estimate (`build/bank_study/`) |
-| `make model` | the hand model beside ngspice on the schematic at tt, codes 0, 8 and 15 |
+| `make model` | the hand model beside ngspice at tt, 27 C, 3.3 V and the four supply and temperature extremes, codes 0, 8 and 15, on the schematic and on the ring with the extracted stage cells, with each stage node's capacitance read from the netlist |
 | `make gate` | the schematic at the centre code at the two extremes and at codes 0 and 15 at every corner |
 | `make divider` | the transistor divider beside an XSPICE divider at codes 0, 8 and 15 |
 | `make cv` | the MOS capacitor's C–V curve at tt, ss and ff |
@@ -65,7 +65,7 @@ line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | `primitives/` | rule table, Magic Tcl and SPICE writers, the shared MOS row drawer and row stack, one generator per cell, `instances.toml` (the stand-alone instances), and `sample.py` (the random draw) |
-| `oscillator/` | the oscillator's sizes (`design.toml`), the bias core's generator, the schematic generator, the hand model, and the trim table (`trim_table.spice`) with its generator |
+| `oscillator/` | the oscillator's sizes (`design.toml`), the bias core's generator, the schematic generator, the hand model with its netlist reader (`netlist.py`), and the trim table (`trim_table.spice`) with its generator |
 | `rtl/` | the trim register |
 | `benches/` | the primitives' benches (stage, MOS capacitor, flip-flop, mirrors and bank, source pair, ladder), the bias core's DC bench, the oscillator's sign-off benches (tune, spread, search, trim, start-up, disabled current, decoupling) with the zero-crossing count, its gate, d_cosim and divider reference decks, the C–V study and the bank study's report |
 | `signoff/` | sign-off configurations, the locked limits, the pending list |
