@@ -969,7 +969,7 @@ Hand model
 ----------
 
 ``oscillator/model.py`` is the hand model of the bias chain and the
-frequency, and ``make model`` prints it beside ngspice on the schematic. The reference
+frequency, and ``make model`` prints it beside ngspice. The reference
 current solves I_ref = (VDD − V_SG,ref)/R with the ladder's R from the model
 card's equations and the kit's body coefficients (the function that the
 ladder bench uses), and V_SG,ref from the square-law current equation (the
@@ -979,16 +979,29 @@ threshold and µC_ox. The stage current is the harmonic mean of the pull-up
 and pull-down currents, which gives the same period as the two edges'
 currents.
 
-The stage capacitance is 9.01 fF. It is the MOS capacitor's plate of 4.94 fF
-times 0.92, its mean over the swing in the C–V study, plus the next stage's
-four input gates at C_ox·W·L (2.47 fF) and 2 fF of junctions and wiring from
-the stage bench's estimate. The first-order form is
-f_ring = I/(N·C·VDD) (the 16 nm study, Introduction, and the thesis,
-equation 4.7), and the stretched form is T = N·C·(2·VDD − ΣVT − 0.4 V)/I.
-Both halve f_ring for the output explicitly. The supply current adds the
-three bias branches, the ring's N·C·f·(3·VDD − 2·ΣVT − 0.8 V) and the output
-path at 12 fF switching at the ring frequency and 85 fF at the output
-frequency.
+The stage capacitance comes from the netlist that the model is compared
+with, at the supply of each point, with the coefficients of the tt cards in
+the kit's model files (``oscillator/netlist.py``, review R4-4). The reader
+flattens ``ring_oscillator``, joins the nets that a resistor joins, and adds
+up on each of the stage nodes s1 to s5 the gates on it at
+C_ox·W·(L − 2·DLC), the gate overlaps at (CGSO + CGSL)·W an edge of those
+devices and of the devices whose drain or source is on it, the MOS
+capacitor at 0.92 of its plate C_ox·W·L (its mean over the swing in the C–V
+study), the drain and source junctions from the card's area, sidewall and
+gate-edge coefficients averaged by charge over a reverse bias of 0 to VDD,
+and every explicit capacitor. An overlap or capacitor whose far end is
+another stage node or the restoring inverter's output counts twice, since
+that end swings the other way. The stage takes the mean of the five nodes,
+because the period is the sum of the stage delays. The reader fails on a
+line it cannot read, a device that it does not know on a stage node, a
+missing stage node or subcircuit, and a body that is not on a supply.
+
+The first-order form is f_ring = I/(N·C·VDD) (the 16 nm study,
+Introduction, and the thesis, equation 4.7), and the stretched form is
+T = N·C·(2·VDD − ΣVT − 0.4 V)/I. Both halve f_ring for the output
+explicitly. The supply current adds the three bias branches, the ring's
+N·C·f·(3·VDD − 2·ΣVT − 0.8 V) and the output path at 12 fF switching at the
+ring frequency and 85 fF at the output frequency.
 
 The square-law constants of each device length come from
 ``python3 -m oscillator.model fit``, which sweeps one 0.42 µm diode of each
@@ -1028,59 +1041,171 @@ length at tt and fits √I against V_GS between 0.3 and 10 µA per square at
      - 30.8
      - −1.94
      - −1.24
+   * - PMOS L 8.0 µm
+     - 0.892
+     - 29.3
+     - −1.76
+     - −1.26
 
-.. list-table:: Hand model beside ngspice, tt, 27 C, 3.3 V, schematic
+``make model`` prints the model beside the gate bench in ngspice at tt, at
+27 C and 3.3 V and at the four supply and temperature extremes, codes 0, 8
+and 15, first on the schematic and then on the ring with extracted cells.
+That netlist is the schematic with the project's stand-alone extracted
+``starved_inverter``, ``starved_inverter_pull`` and ``mos_capacitor_vss``
+in place of its stage, pull stage and stage capacitor (``signoff extract``,
+then ``python3 -m oscillator.netlist``), the swap of review R4-1. It stands
+for the layout's wiring until the top cell is drawn, and the top cell's
+extracted netlist replaces it then. The figures below come from ``make
+model`` on the working tree committed as d91dee5.
+
+.. list-table:: Stage nodes at tt, 3.3 V (fF)
    :header-rows: 1
 
-   * - Code
-     - I_stage (µA)
-     - f first order (MHz)
-     - f stretched (MHz)
-     - f ngspice (MHz)
-     - I_dd model (µA)
-     - I_dd ngspice (µA)
-   * - 0
-     - 4.31
-     - 14.50
-     - 10.41
-     - 13.11
-     - 13.0
-     - 16.3
-   * - 8
-     - 6.40
-     - 21.53
-     - 15.45
-     - 19.64
-     - 18.4
-     - 22.5
-   * - 15
-     - 8.22
-     - 27.65
-     - 19.84
-     - 25.29
-     - 23.1
-     - 27.7
+   * - Netlist, node
+     - Gates
+     - Overlaps
+     - MOS capacitor
+     - Junctions
+     - Wiring
+     - Total
+   * - schematic, s1 to s4
+     - 1.93
+     - 2.20
+     - 4.54
+     - 0.11
+     - 0
+     - 8.79
+   * - schematic, s5
+     - 4.14
+     - 2.95
+     - 4.54
+     - 0.15
+     - 0
+     - 11.79
+   * - extracted cells, s1 to s3
+     - 1.93
+     - 2.20
+     - 4.54
+     - 0.34
+     - 4.34
+     - 13.36
+   * - extracted cells, s4
+     - 1.93
+     - 2.20
+     - 4.54
+     - 0.34
+     - 4.61
+     - 13.63
+   * - extracted cells, s5
+     - 4.14
+     - 2.95
+     - 4.54
+     - 0.53
+     - 5.38
+     - 17.53
 
-The first-order form reads 9 to 11% fast and the stretched form 21% slow, so
-the thresholds stretch the period far less than the planning formula says.
-The supply current reads 17 to 20% low. Both forms track the code within
-2%, from 1.91 times (code 15 over code 0) in the model against 1.93 in
-ngspice.
+The means are 9.39 fF on the schematic and 14.25 fF with the extracted
+cells. s5 also drives the restoring inverter and carries the pull stage's
+enable PMOS. The schematic's devices have no drain or source area, so its
+junctions are the gate-edge sidewalls alone. The supply moves the mean by
+under 0.1%.
+
+.. list-table:: Hand model beside ngspice at code 8, tt (MHz, and the model's disagreement)
+   :header-rows: 1
+
+   * - VDD, T
+     - Schematic, first order
+     - Schematic, ngspice
+     - Extracted cells, first order
+     - Extracted cells, ngspice
+     - Supply current, schematic
+   * - 3.3 V, 27 C
+     - 20.66 (+4.4%)
+     - 19.79
+     - 13.61 (+0.6%)
+     - 13.53
+     - −19.9%
+   * - 3.0 V, −40 C
+     - 20.13 (+1.5%)
+     - 19.82
+     - 13.26 (−2.2%)
+     - 13.56
+     - −14.3%
+   * - 3.0 V, 125 C
+     - 19.25 (+3.9%)
+     - 18.53
+     - 12.68 (+0.6%)
+     - 12.60
+     - −20.0%
+   * - 3.6 V, −40 C
+     - 21.96 (+6.2%)
+     - 20.68
+     - 14.47 (+2.1%)
+     - 14.17
+     - −21.0%
+   * - 3.6 V, 125 C
+     - 20.52 (+8.5%)
+     - 18.91
+     - 13.52 (+4.9%)
+     - 12.89
+     - −24.1%
+
+Over codes 0, 8 and 15 at the five points the first-order form reads +1.5
+to +10.0% against the schematic and −2.2 to +6.5% against the ring with
+extracted cells. The stretched form reads 19 to 30% slow on the schematic
+and 22 to 32% slow with the extracted cells, and the supply current 13 to
+27% low on both. The code-8 clock drifts from the centre by −6.8 to +6.3%
+in the first-order form, against −6.4 to +4.5% in ngspice on the schematic
+and −6.9 to +4.7% with the extracted cells, each extreme in the same
+direction as ngspice. The model tracks the code, code 15 over code 0 being
+1.89 to 1.92 in the model against 1.89 to 1.97 in ngspice.
+
+Before the capacitance was read from the netlist the model took 9.01 fF,
+with 2 fF of junctions and wiring that the schematic does not have and no
+overlaps, and against the ring with extracted cells it read 59% fast (review
+R4-4). What remains has three parts. First, the bank current. The bias
+core's DC bench on its extracted netlist (``signoff sim
+signoff/bias_core.toml bias --corner tt --at temp=-40,27,125 --at
+vdd=3.0,3.3,3.6``, same working tree) reads the code-8 ``nbias`` current
+1.94 to 4.08% above the model at these points, 3.04% at the centre, from
+the bank units' output conductance, which the model leaves out. Alone, that
+would make the first-order form read slow by as much. Second, the mirror
+from ``nbias`` into the starving devices and the charge that a stage moves
+each swing take the remainder, from −0.3% (extracted cells, 3.0 V, −40 C)
+to 12.3% (schematic, 3.6 V, 125 C), and 7.6% on the schematic and 3.7% with
+the extracted cells at the centre. The model counts each gate at C_ox over
+the whole swing and no crowbar charge, and it takes the stage current from
+the starving devices in saturation at the diode's gate voltage. We expect
+these to account for it, since each grows with the supply, but no run here
+separates them. Third, the supply current reads 13 to 27% low, most at
+3.6 V, 125 C. Its ring term is the planning formula's, with the crowbar as
+a fixed cut of the swing, and the output path has no short-circuit current,
+so the error grows with the supply. The stretched form is kept because the
+plan's budget was drawn with it. It now reads further from ngspice than the
+first-order form at every point.
+
 ``python3 -m oscillator.model size`` works the sizes from the targets. It
-gives 24 ladder segments for 1.75 µA, B = 16 for a 4.3% step at the centre
-code, a diode of 0.42/2.0 µm for a stage-to-diode ratio of four, and 5.95 µA
-of stage current for the 9.01 fF stage at 20 MHz by the first-order form.
-That asks for 28.2 reference units, each at 0.196 V of overdrive. Since the
-first-order form reads fast, ngspice then set the reference at 32 units with
-code 8 at the centre, as above. The table comes from ``make model`` at commit
-0f64acf.
+gives 24 ladder segments of 0.35/49.5 µm for 1.75 µA, B = 16 for a 4.3%
+step at the centre code, a diode of 0.42/2.0 µm for a stage-to-diode ratio
+of four, and 6.19 µA of stage current for the schematic's 9.39 fF at 20 MHz
+by the first-order form. That asks for 27.1 reference units, each at
+0.290 V of overdrive with the bank's 0.42/8.0 µm units. The design file's
+sizes were later set from ngspice runs on the schematic (Bias core), and
+runs on the top cell's extracted netlist will set them next.
 
 The model's tests (``tests/test_model.py``) check one hand-computed case
 (5 µA, 10 fF, 3.3 V: 30.30 MHz ring, 15.15 MHz out), the whole chain against
-a closed-form solution at −40, 27 and 125 C, the ladder's ratio of 1.091
-between 125 and −40 C as the ladder bench read it, and that the output is half
-the ring. Dropping the divide-by-two fails seven of them, and dropping the
-ladder's coefficients fails three.
+a closed-form solution at −40, 27 and 125 C and at the extreme of 3.6 V,
+125 C (2.064 µA of reference, 6.931 µA of stage current and 20.52 MHz with
+the schematic's 9.383 fF at 3.6 V), the ladder's ratio of 1.091 between 125
+and −40 C as the ladder bench read it, that the output is half the ring,
+and the sign and centre of the printed disagreement and drift.
+``tests/test_netlist.py`` holds the reader to s1 of a small ring
+(``tests/cases/model/ring.spice``) worked from the card's coefficients
+term by term, with one capacitor to ground, one to the next stage node and
+a resistor in the node, the restoring inverter's share on s5, the charge
+average against a numerical integral, the schematic's mean of 9.39 fF, and
+each failure above.
 
 Schematic gate
 --------------
@@ -1358,9 +1483,10 @@ and 8.
 Zero-crossing count
 -------------------
 
-Each frequency bench writes ``clk`` and ``vdd`` of every transient to
-``crossings.raw`` and a line a measured window to ``crossings.txt``, with the
-window's first and last crossing and the .meas frequency. The post script
+Each frequency bench writes ``clk``, ``vdd`` and the four trim pins of every
+transient to ``crossings.raw`` and a line a measured window to
+``crossings.txt``, with the window's first and last crossing, the .meas
+frequency and the code that the deck meant to measure. The post script
 ``benches/crossings.py`` reads both, finds the rising crossings of half the
 median of ``v(vdd)`` in each plot by linear interpolation, keeps those inside
 the window (with a quarter of the median crossing spacing at each end, so
@@ -1369,16 +1495,51 @@ and prints count_error_pct = ``100 · |f_count − f_meas| / f_meas``, where
 f_count = (n − 1) / (t_last − t_first). ``benches/raw.py`` reads ngspice's
 binary raw files with any number of plots.
 
+Before it counts, the script places each window itself (review R4-3). It
+cuts each plot into segments at every crossing of half the supply by a trim
+pin, reads each segment's code from the pins at its middle, and fails when a
+window does not start and end inside one segment, when that segment's code
+is not the window's code, or when fewer than two of the segment's rising
+edges come before the window's first. In the trim bench a segment is one
+code, from the pins' change shortly after the segment's eighth rising edge
+to the next change or the stop. In the other benches the pins hold, and the
+segment is the whole transient from the released ring to the stop. Every
+bench measures from the third rising edge of its segment to the eighth, so
+each window starts on the earliest edge allowed and ends on the last edge
+before the segment ends. A count alone cannot see a misplaced window: moved
+by whole periods, it still holds whole periods of a steady clock and its
+count agrees with .meas, which is how a trim run re-windowed by four edges
+read the 7-to-8 step as 2.8% for 4.1%, and by seven edges read code k as
+code k + 1.
+
+The trim bench at tt on the schematic, at 27 C, 3.3 V and the four
+extremes (``signoff sim signoff/oscillator.toml spread search trim
+--schematic --corner tt --samples 0``, on the working tree committed as
+d91dee5), changed the pins 0.60 to 0.93 ns after the segment's last
+rising edge, and all 80 of its windows were placed as the script expects.
+Moved on the same raw files by one, four or eight rising edges, earlier or
+later, every window failed its placement check, apart from the last window
+of each run moved later, for which the raw file holds no edges. The spread
+and search benches' windows passed on the same run.
+
 The script fails on a missing or cut raw file, a garbled header, a plot
 without ``v(clk)``, a garbled or empty window file, a window outside its
 plot or naming a missing plot, a plot without a window, and a window with
-fewer than two crossings. ``tests/test_crossings.py`` checks it on synthetic
+fewer than two crossings, a raw file without a trim pin, and a window line
+without its code or with a code outside 0 to 15. ``tests/test_crossings.py`` checks it on synthetic
 trapezoid clocks, where a .meas frequency 0.51% high reads between 0.5 and
 0.51%, one 0.49% high reads under 0.5%, twice the clock reads 50% and half
 of it 100%. With a duty cycle that drifts by 2% of a period each period, a
 window measured on the rising edges reads under 0.001% and one measured on
 the falling edges reads 2%, so the script counts rising edges. A window
-that .meas divided by five periods instead of four reads 20%.
+that .meas divided by five periods instead of four reads 20%. On a
+synthetic trim run of codes 6, 7 and 8, eight periods each, the windows on
+edges 3 to 8 of each code pass, and they fail when moved four edges later
+(past the segment's end), four edges earlier or by one whole code (the
+segment of another code), or one edge earlier (only one edge settled). With
+the pins changing 0.1 ns before the eighth edge the window runs past its
+segment and fails, and 0.1 ns after it passes. A window labelled with code
+9 over pins at code 8 fails, and codes 1, 2, 4 and 8 read each pin alone.
 
 ``tests/test_oscillator_benches.py`` runs the four decks on a behavioural
 stand-in of the oscillator (``tests/cases/behavioural_oscillator.spice``)

@@ -7,9 +7,8 @@ three readers before design work. R2-1 to R2-3 come from a second reading of
 the plan (issue 7) in which nothing was simulated, and R3-1 and R3-2 from the
 review of the changed bias chain recorded with the plan. R3-3 is that
 review's third case, the decoupling of the bias nets, which it gives without
-a number. R4-2 comes from the review of the schematic oscillator recorded
-with the plan, whose other four cases are entered with their own issues. A
-test or run marked planned does not exist yet.
+a number. R4-1 to R4-5 come from the review of the schematic oscillator
+recorded with the plan. A test or run marked planned does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +235,29 @@ test or run marked planned does not exist yet.
        row ``startup`` read 0.30 to 0.47 µs against 2 µs, and a study with
        four times the decoupling read 1.66 µs at the worst point (exist,
        doc/design.rst, Bias chain and enable, commit 90056c7).
+   * - R4-1
+     - high
+     - The centre code was set on a netlist with no layout capacitance. The
+       schematic's devices carry W and L only, and it has no wiring. With
+       the project's stand-alone extracted stage, pull stage and stage
+       capacitor in place of the schematic's, the search at 27 C, 3.3 V
+       picked code 15 at tt, ss, sf and fs and still read 17.41, 15.40,
+       17.38 and 17.53 MHz against 19 to 21 MHz, and code 8 at tt read
+       13.51 MHz. Each stage node gained about 4 fF of wiring on its 9 fF.
+       Re-centring with 17 ladder segments took the current at ff, 3.6 V,
+       125 C to 35.2 µA before any routing between cells.
+     - The design is centred on the netlist that the rows judge, the
+       extracted layout. The design file's sizes are set from runs on it,
+       and the current budget is planned with about 13 fF a stage node.
+       Current is bought back in the bias branches and by short stage
+       nodes, not by easing a row.
+     - The top cell's sign-off on its RC-extracted netlist with every row,
+       and the worst current and each stage node's wiring from that
+       netlist in doc/design.rst (planned, with the top layout). ``make
+       model`` already reads each stage node of the ring with the
+       extracted cells, 13.36 to 17.53 fF with 4.34 to 5.38 fF of wiring,
+       and runs the gate bench on it, code 8 at tt, 27 C, 3.3 V reading
+       13.53 MHz (exists, doc/design.rst, Hand model).
    * - R4-2
      - high
      - The trim bank's step from code 7 to 8 under mismatch. A DC deck of
@@ -263,3 +285,60 @@ test or run marked planned does not exist yet.
        mc``, was stopped after 161 samples on the new bank, none of them
        outside the rows, so that run is still to be made in full
        (doc/design.rst, Monte Carlo).
+   * - R4-3
+     - medium
+     - The zero-crossing count took its window from the .meas lines' own
+       t_first and t_last, so it checked their arithmetic and not their
+       placement. Re-windowing a trim run's raw file by four edges moved
+       the 7-to-8 step from 4.08% to 2.77%, and by seven edges made code k
+       read code k + 1, while count_error stayed at 1e-14%.
+     - Each bench writes the code that it means to measure beside each
+       window, and the trim pins into the raw file. The post script cuts
+       each plot into segments at the pins' transitions, reads each
+       segment's code from the pins, and fails a window that is not inside
+       one segment of its own code with at least two of the segment's
+       rising edges before it.
+     - ``tests/test_crossings.py`` on a synthetic trim run of codes 6, 7
+       and 8, with windows moved four edges later, four earlier, one
+       earlier and by one whole code, all of which fail, the correct
+       windows, which pass, pins that change just before and just after the
+       last edge, a window labelled with the wrong code and a raw file
+       without a trim pin (exist). The trim bench at tt on the schematic at
+       the five supply and temperature points placed all 80 windows, and
+       each one moved by one, four or eight edges failed, where the raw
+       file held the edges (doc/design.rst, Zero-crossing count). The count
+       rows run on every frequency bench in CI (exist).
+   * - R4-4
+     - medium
+     - The hand model was compared with ngspice only at tt, 27 C, 3.3 V,
+       and it added 2 fF of junctions and wiring that the schematic lacks.
+       At code 8 it drifted +3.5% across the extremes where ngspice
+       drifted −2.9%, read the current 23% low at ff, 3.6 V, 125 C, and
+       read 59% fast against the ring with extracted cells.
+     - The model takes each stage node's capacitance from the netlist that
+       it is compared with (gates, overlaps, the MOS capacitor, junctions
+       from the drawn areas and the wiring), at the point's supply, and
+       ``make model`` prints it beside ngspice at the centre and the four
+       supply and temperature extremes, on the schematic and on the ring
+       with extracted cells.
+     - ``make model`` at the five points (exists). Against the ring with
+       extracted cells the first-order form reads −2.2 to +6.5% over codes
+       0, 8 and 15, and +0.6% at code 8 at the centre. Its drift follows
+       ngspice in direction at each extreme, and the supply current still
+       reads 13 to 27% low, with the reasons in doc/design.rst (Hand
+       model). ``tests/test_model.py`` holds the chain to a closed form at
+       3.6 V, 125 C, and ``tests/test_netlist.py`` holds the node reader to
+       a small ring worked from the card's coefficients (exist). The model
+       uses tt fits only, so ff is not compared.
+   * - R4-5
+     - medium
+     - The trim table search hard-codes the schematic. Once a layout
+       exists, tt keeps code 8, which the ring with extracted cells runs at
+       13.51 MHz, and the rebuilt check compares two schematic searches, so
+       it stays green.
+     - The table is searched on the netlist that the sign-off judges and
+       records a digest of it, so that the rebuilt check fails when the
+       netlist changes.
+     - The rebuilt entry with a changed netlist, which must fail, and the
+       table searched again on the extracted netlist (planned, with the top
+       layout).
