@@ -1156,8 +1156,9 @@ extracted cells. The stretched form reads 19 to 30% slow on the schematic
 and 22 to 32% slow with the extracted cells, and the supply current 13 to
 27% low on both. The code-8 clock drifts from the centre by −6.8 to +6.3%
 in the first-order form, against −6.4 to +4.5% in ngspice on the schematic
-and −6.9 to +4.7% with the extracted cells, each extreme in the same
-direction as ngspice. The model tracks the code, code 15 over code 0 being
+and −6.9 to +4.7% with the extracted cells. Three extremes move the same way
+as in ngspice. At 3.0 V, −40 C the model falls by 2.6% where ngspice rises
+by 0.2% on both netlists. The model tracks the code, code 15 over code 0 being
 1.89 to 1.92 in the model against 1.89 to 1.97 in ngspice.
 
 Before the capacitance was read from the netlist the model took 9.01 fF,
@@ -1171,9 +1172,9 @@ vdd=3.0,3.3,3.6``, same working tree) reads the code-8 ``nbias`` current
 the bank units' output conductance, which the model leaves out. Alone, that
 would make the first-order form read slow by as much. Second, the mirror
 from ``nbias`` into the starving devices and the charge that a stage moves
-each swing take the remainder, from −0.3% (extracted cells, 3.0 V, −40 C)
-to 12.3% (schematic, 3.6 V, 125 C), and 7.6% on the schematic and 3.7% with
-the extracted cells at the centre. The model counts each gate at C_ox over
+each swing take the remainder, from about −0.3% (extracted cells, 3.0 V,
+−40 C) to about 12.4% (schematic, 3.6 V, 125 C), and about 7.6% on the
+schematic and 3.6% with the extracted cells at the centre. The model counts each gate at C_ox over
 the whole swing and no crowbar charge, and it takes the stage current from
 the starving devices in saturation at the diode's gate voltage. We expect
 these to account for it, since each grows with the supply, but no run here

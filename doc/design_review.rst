@@ -323,10 +323,11 @@ recorded with the plan. A test or run marked planned does not exist yet.
        with extracted cells.
      - ``make model`` at the five points (exists). Against the ring with
        extracted cells the first-order form reads −2.2 to +6.5% over codes
-       0, 8 and 15, and +0.6% at code 8 at the centre. Its drift follows
-       ngspice in direction at each extreme, and the supply current still
-       reads 13 to 27% low, with the reasons in doc/design.rst (Hand
-       model). ``tests/test_model.py`` holds the chain to a closed form at
+       0, 8 and 15, and +0.6% at code 8 at the centre. Its drift of code 8
+       from the centre moves the same way as ngspice's at three extremes,
+       and at 3.0 V, −40 C it reads −2.6% against +0.2%. The supply
+       current still reads 13 to 27% low. The reasons are in doc/design.rst
+       (Hand model). ``tests/test_model.py`` holds the chain to a closed form at
        3.6 V, 125 C, and ``tests/test_netlist.py`` holds the node reader to
        a small ring worked from the card's coefficients (exist). The model
        uses tt fits only, so ff is not compared.
