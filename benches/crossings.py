@@ -18,8 +18,8 @@ WAVES = "crossings.raw"
 CLOCK = "v(clk)"
 SUPPLY = "v(vdd)"
 PINS = ("v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)")
-# A window may start at the third rising edge of its code's segment, after two whole
-# periods at the new code, as every bench measures.
+# A window starts at the third rising edge of its code's segment, after two whole periods
+# at the new code, as every bench measures.
 SETTLING_RISES = 2
 # A window edge is a crossing that .meas interpolated itself. A quarter of the clock's
 # period takes that crossing in however the two interpolations round, and no neighbour.
@@ -71,26 +71,22 @@ def read_windows(path):
     return windows
 
 
-def rising_crossings(time, values, level):
-    """Times at which values rise through level, interpolated between the points."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if before < level <= after:
-            share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
-
-
 def crossings_through(time, values, level):
-    """Times at which values pass level either way, interpolated between the points."""
+    """(time, rising) of each pass of values through level, interpolated between the
+    points."""
     found = []
     for index in range(1, len(time)):
         before, after = values[index - 1], values[index]
         if (before < level) != (after < level):
             share = (level - before) / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            found.append((time[index - 1] + share * (time[index] - time[index - 1]),
+                          after >= level))
     return found
+
+
+def rising_crossings(time, values, level):
+    """Times at which values rise through level."""
+    return [t for t, rising in crossings_through(time, values, level) if rising]
 
 
 def segments(plot, level):
@@ -98,7 +94,7 @@ def segments(plot, level):
     The first starts with the plot and the last ends at the stop."""
     time = plot.vector("time")
     pins = [plot.vector(name) for name in PINS]
-    changes = sorted({t for pin in pins for t in crossings_through(time, pin, level)})
+    changes = sorted({t for pin in pins for t, _ in crossings_through(time, pin, level)})
     bounds = [time[0], *changes, time[-1]]
     found = []
     for start, end in zip(bounds, bounds[1:]):
@@ -116,7 +112,7 @@ def segments(plot, level):
 
 
 def check_placement(window, stretches, crossings, edge):
-    """Fail unless the window lies inside one segment of its own code, at or after the
+    """Fail unless the window lies inside one segment of its own code and starts on the
     segment's rising edge number SETTLING_RISES + 1."""
     where = f"window {window.t_first:g} to {window.t_last:g} s of code {window.code}"
     holding = [s for s in stretches if s[0] <= window.t_first < s[1]]
@@ -128,9 +124,9 @@ def check_placement(window, stretches, crossings, edge):
     if window.t_last > end:
         raise CountError(f"{where} runs past the end of its segment at {end:g} s")
     before = [t for t in crossings if start < t < window.t_first - edge]
-    if len(before) < SETTLING_RISES:
+    if len(before) != SETTLING_RISES:
         raise CountError(f"{where} starts {len(before)} rising edges into its segment "
-                         f"({start:g} s), before {SETTLING_RISES} have settled")
+                         f"({start:g} s), not after the {SETTLING_RISES} that settle it")
 
 
 @dataclass(frozen=True)

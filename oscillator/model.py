@@ -216,16 +216,15 @@ class Prediction:
 
 def predict(design, kit, capacitance, vdd=VDD, celsius=CELSIUS, code=8):
     i = currents(design, kit, vdd, celsius, code)
-    c = capacitance
     thresholds = threshold_sum(design, celsius)
-    first = output_frequency(ring_frequency(i.stage, c, vdd))
-    ring = ring_frequency_stretched(i.stage, c, vdd, thresholds)
+    first = output_frequency(ring_frequency(i.stage, capacitance, vdd))
+    ring = ring_frequency_stretched(i.stage, capacitance, vdd, thresholds)
     stretched = output_frequency(ring)
     # crowbar of the starved stages (architecture, Budgets), then the output path
     swing = max(3 * vdd - 2 * thresholds - 2 * STRETCH_OFFSET, vdd)
-    ring_supply = STAGES * c * ring * swing
+    ring_supply = STAGES * capacitance * ring * swing
     output = vdd * (FAST_NODES * ring + (LOAD + SLOW_NODES) * stretched)
-    return Prediction(code, i, c, first, stretched, i.bias + ring_supply + output)
+    return Prediction(code, i, capacitance, first, stretched, i.bias + ring_supply + output)
 
 
 def size(kit, design=None, node_capacitance=None, target_mhz=TARGET_MHZ, vdd=VDD, celsius=CELSIUS,

@@ -251,7 +251,6 @@ COEFFICIENTS = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswg
 # the drain takes the source's coefficients when the card gives none of its own
 DRAIN_COEFFICIENTS = ("cjd", "mjd", "pbd", "cjswd", "mjswd", "pbswd", "cjswgd", "mjswgd",
                       "pbswgd")
-ASSIGNMENT = re.compile(r"(\w+)\s*=(?!=)")
 
 
 @dataclass(frozen=True)

@@ -73,6 +73,7 @@ def crossing_times(edges):
 
 def run_folder(tmp_path, plots, windows):
     """Writes the plots and the windows, each (plot, t_first, t_last, freq[, code])."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / crossings.WAVES).write_bytes(b"".join(plots))
     lines = []
     for plot, t_first, t_last, freq, *code in windows:
@@ -122,11 +123,16 @@ def test_rising_edges_are_counted_not_falling(tmp_path):
     rises, falls, stop = periodic(drift=0.02)
     waves = plot_bytes(*clock(rises, falls, stop))
     by_rising = measured(rises, 2, 6)
-    by_falling = measured(falls, 2, 6)
-    errors = crossings.count_errors(run_folder(tmp_path, [waves, waves],
+    # the falls after the second and sixth rises, so that two rises come before
+    by_falling = measured(falls, 1, 5)
+    errors = crossings.count_errors(run_folder(tmp_path / "count", [waves, waves],
                                                [(1, *by_rising), (2, *by_falling)]))
     assert errors[0] < 1e-3
     assert errors[1] == pytest.approx(2.0, abs=0.05)
+    # falls 2 to 6 start after three rises, so the window is not placed as a bench's
+    with pytest.raises(crossings.CountError, match="starts 3 rising edges into"):
+        crossings.count_errors(run_folder(tmp_path / "late", [waves, waves],
+                                          [(1, *by_rising), (2, *measured(falls, 2, 6))]))
 
 
 def test_window_taken_from_the_meas_not_from_the_plot(tmp_path):
@@ -142,10 +148,14 @@ def test_windows_of_several_plots_in_order(tmp_path):
     slow, fast = periodic(period=60e-9), periodic(period=40e-9)
     plots = [plot_bytes(*clock(*slow)), plot_bytes(*clock(*fast))]
     windows = [(1, *measured(slow[0], 2, 6)), (2, *measured(fast[0], 2, 7)),
-               (2, *measured(fast[0], 3, 8)[:2], 1.01 * measured(fast[0], 3, 8)[2])]
-    errors = crossings.count_errors(run_folder(tmp_path, plots, windows))
+               (2, *measured(fast[0], 2, 6)[:2], 1.01 * measured(fast[0], 2, 6)[2])]
+    errors = crossings.count_errors(run_folder(tmp_path / "placed", plots, windows))
     assert errors[0] < 1e-3 and errors[1] < 1e-3
     assert errors[2] == pytest.approx(100 * 0.01 / 1.01, abs=1e-3)
+    # the third window on rises 3 to 8 starts one edge late
+    windows[2] = (2, *measured(fast[0], 3, 8)[:2], 1.01 * measured(fast[0], 3, 8)[2])
+    with pytest.raises(crossings.CountError, match="starts 3 rising edges into"):
+        crossings.count_errors(run_folder(tmp_path / "late", plots, windows))
 
 
 def good_folder(tmp_path):
@@ -283,10 +293,11 @@ write crossings.raw v(clk) v(vdd)
 
 # window placement
 
-def trim_run(tmp_path, shift=0, change_after=1e-9, codes=(6, 7, 8), labels=None):
+def trim_run(tmp_path, shift=0, change_after=1e-9, codes=(6, 7, 8), labels=None, late=0):
     """A trim bench's plot: each code holds for eight periods and the pins cross VDD/2
     change_after the eighth rising crossing. Each code's window runs from its segment's
-    third rising edge to its eighth, moved by shift edges, and is labelled with the code."""
+    third rising edge, or late edges after it, to its eighth, moved by shift edges, and is
+    labelled with the code."""
     rises, falls, stop = periodic(count=8 * len(codes))
     times = crossing_times(rises)
     changes = [(0.0, codes[0])]
@@ -294,7 +305,7 @@ def trim_run(tmp_path, shift=0, change_after=1e-9, codes=(6, 7, 8), labels=None)
         changes.append((times[8 * index - 1] + change_after - EDGE / 2, code))
     windows = []
     for index, code in enumerate(labels or codes):
-        first, last = 8 * index + 2 + shift, 8 * index + 7 + shift
+        first, last = 8 * index + 2 + shift + late, 8 * index + 7 + shift
         if 0 <= first and last < len(rises):
             windows.append((1, *measured(rises, first, last), code))
     waves = plot_bytes(*clock(rises, falls, stop), changes=changes)
@@ -325,6 +336,11 @@ def test_window_shifted_by_a_whole_code_fails(tmp_path):
 def test_window_one_edge_early_fails(tmp_path):
     with pytest.raises(crossings.CountError, match="starts 1 rising edges into its segment"):
         crossings.count_errors(trim_run(tmp_path, shift=-1))
+
+
+def test_window_starting_one_edge_late_inside_its_segment_fails(tmp_path):
+    with pytest.raises(crossings.CountError, match="starts 3 rising edges into its segment"):
+        crossings.count_errors(trim_run(tmp_path, late=1))
 
 
 def test_pins_changing_just_before_the_last_edge_fail(tmp_path):
