@@ -1500,7 +1500,7 @@ Before it counts, the script places each window itself (review R4-3). It
 cuts each plot into segments at every crossing of half the supply by a trim
 pin, reads each segment's code from the pins at its middle, and fails when a
 window does not start and end inside one segment, when that segment's code
-is not the window's code, or when fewer than two of the segment's rising
+is not the window's code, or when other than two of the segment's rising
 edges come before the window's first. In the trim bench a segment is one
 code, from the pins' change shortly after the segment's eighth rising edge
 to the next change or the stop. In the other benches the pins hold, and the
@@ -1521,7 +1521,9 @@ rising edge, and all 80 of its windows were placed as the script expects.
 Moved on the same raw files by one, four or eight rising edges, earlier or
 later, every window failed its placement check, apart from the last window
 of each run moved later, for which the raw file holds no edges. The spread
-and search benches' windows passed on the same run.
+and search benches' windows passed on the same run. Since 9939d3f a window must
+start on exactly the third rising edge of its segment, and the 99 windows of
+that run's raw files, read again with the script at 9939d3f, all pass.
 
 The script fails on a missing or cut raw file, a garbled header, a plot
 without ``v(clk)``, a garbled or empty window file, a window outside its
@@ -1537,7 +1539,8 @@ that .meas divided by five periods instead of four reads 20%. On a
 synthetic trim run of codes 6, 7 and 8, eight periods each, the windows on
 edges 3 to 8 of each code pass, and they fail when moved four edges later
 (past the segment's end), four edges earlier or by one whole code (the
-segment of another code), or one edge earlier (only one edge settled). With
+segment of another code), one edge earlier (only one edge settled), or
+with its first edge one later inside its segment (three edges before it). With
 the pins changing 0.1 ns before the eighth edge the window runs past its
 segment and fails, and 0.1 ns after it passes. A window labelled with code
 9 over pins at code 8 fails, and codes 1, 2, 4 and 8 read each pin alone.

@@ -296,11 +296,12 @@ recorded with the plan. A test or run marked planned does not exist yet.
        window, and the trim pins into the raw file. The post script cuts
        each plot into segments at the pins' transitions, reads each
        segment's code from the pins, and fails a window that is not inside
-       one segment of its own code with at least two of the segment's
+       one segment of its own code with exactly two of the segment's
        rising edges before it.
      - ``tests/test_crossings.py`` on a synthetic trim run of codes 6, 7
        and 8, with windows moved four edges later, four earlier, one
-       earlier and by one whole code, all of which fail, the correct
+       earlier and by one whole code, and one starting an edge late inside
+       its segment, all of which fail, the correct
        windows, which pass, pins that change just before and just after the
        last edge, a window labelled with the wrong code and a raw file
        without a trim pin (exist). The trim bench at tt on the schematic at
