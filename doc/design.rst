@@ -1185,8 +1185,8 @@ so the error grows with the supply. The stretched form is kept because the
 plan's budget was drawn with it. It now reads further from ngspice than the
 first-order form at every point.
 
-``python3 -m oscillator.model size`` works the sizes from the targets. It
-gives 24 ladder segments of 0.35/49.5 µm for 1.75 µA, B = 16 for a 4.3%
+``python3 -m oscillator.model size`` works the sizes from the targets. At
+d91dee5 it gives 24 ladder segments of 0.35/49.5 µm for 1.75 µA, B = 16 for a 4.3%
 step at the centre code, a diode of 0.42/2.0 µm for a stage-to-diode ratio
 of four, and 6.19 µA of stage current for the schematic's 9.39 fF at 20 MHz
 by the first-order form. That asks for 27.1 reference units, each at
