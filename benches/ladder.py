@@ -31,14 +31,6 @@ NARROW_BELOW = 0.69
 POLYCD_WIDTH = 2e6          # sw_polycd (m) widens the body by 2e6 times itself, in um
 TNOM = 30.0
 
-# Project limits, the same as the ladder rows of the signoff configuration. A flat resistor
-# departs by about 5.7% at 125 C and gives a ratio of 1.00, where high_po gives about 1.09.
-LIMITS = {
-    "r27_kohm": (750.0, 1500.0),
-    "departure_pct": (None, 1.0),
-    "ratio": (1.06, 1.12),
-}
-
 RESULT = re.compile(r"^ladder_r\s+(\S+)\s+(\S+)\s*$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
@@ -212,6 +204,8 @@ def parse(log):
 
 def figures(values, expected):
     """R at 27 C, the worst departure from the hand value and R(125 C)/R(-40 C)."""
+    # A flat resistor departs by about 5.7% at 125 C and gives a ratio of 1.00, where
+    # high_po gives about 1.09.
     departures = [abs(values[t] / expected[t] - 1) for t in TEMPERATURES]
     return {
         "r27_kohm": values[27] / 1e3,
@@ -220,26 +214,12 @@ def figures(values, expected):
     }
 
 
-def judge(found, limits=LIMITS):
-    """The figures outside their limits, as sentences; empty when all hold."""
-    misses = []
-    for name, (low, high) in limits.items():
-        if name not in found:
-            misses.append(f"{name} was not measured")
-        elif low is not None and not found[name] >= low:
-            misses.append(f"{name} {found[name]:.4g} is under {low:g}")
-        elif high is not None and not found[name] <= high:
-            misses.append(f"{name} {found[name]:.4g} is over {high:g}")
-    return misses
-
-
 def report(values, expected, found):
     lines = [f"{'T (C)':>6}{'ngspice (kOhm)':>16}{'hand (kOhm)':>13}{'departure (%)':>15}"]
     for t in TEMPERATURES:
         lines.append(f"{t:>6}{values[t] / 1e3:>16.2f}{expected[t] / 1e3:>13.2f}"
                      f"{100 * (values[t] / expected[t] - 1):>+15.3f}")
     lines += [f"{name} = {value:.6g}" for name, value in found.items()]
-    lines += [f"miss: {text}" for text in judge(found)]
     return "\n".join(lines) + "\n"
 
 

@@ -19,6 +19,10 @@ def _flat(level):
     return np.full(cv.POINTS, level)
 
 
+def swing_of(vg):
+    return vg <= cv.VDD + 1e-6
+
+
 def _dipped(level, depth):
     c = _flat(level)
     c[VG > 2.0] = level * (1 - depth)
@@ -29,12 +33,26 @@ def _dipped(level, depth):
 
 def test_summary_finds_min_and_max_in_either_order():
     rising = np.linspace(2e-15, 5e-15, cv.POINTS)
+    swing = swing_of(VG)
     s = cv.summarize(VG, rising)
     assert s["min"] == pytest.approx(2e-15, abs=0) and s["v_min"] == 0.0
+    assert s["max"] == pytest.approx(rising[swing].max(), abs=0)
     falling = rising[::-1]
     s = cv.summarize(VG, falling)
-    assert s["min"] == pytest.approx(falling[VG <= cv.VDD + 1e-6].min(), abs=0)
+    assert s["min"] == pytest.approx(falling[swing].min(), abs=0)
+    assert s["max"] == pytest.approx(5e-15, abs=0)
     assert s["v_min"] == pytest.approx(cv.VDD)
+
+
+def test_summary_finds_a_peak_and_a_dip_inside_the_swing():
+    c = _flat(4e-15)
+    c[np.isclose(VG, 1.0)] = 6e-15
+    c[np.isclose(VG, 2.0)] = 3e-15
+    s = cv.summarize(VG, c)
+    assert (s["min"], s["max"]) == (3e-15, 6e-15)
+    assert s["v_min"] == pytest.approx(2.0)
+    # 67 points from 0 to 3.3 V, 65 of them at 4 fF
+    assert s["flatness"] == pytest.approx(3e-15 / (269e-15 / 67), rel=1e-12)
 
 
 def test_summary_ignores_points_above_the_swing():

@@ -48,13 +48,15 @@ def pins(times, changes):
     return values
 
 
-def plot_bytes(times, values, title="synthetic", changes=((0.0, 0),)):
+def plot_bytes(times, values, title="synthetic", changes=((0.0, 0),), supply=VDD):
+    """A plot at VDD, or with the clock, the pins and v(vdd) scaled to supply."""
+    scale = supply / VDD
     head = (f"Title: {title}\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
             f"No. Variables: 7\nNo. Points: {len(times)}\nVariables:\n"
             "\t0\ttime\ttime\n\t1\tv(clk)\tvoltage\n\t2\tv(vdd)\tvoltage\n"
             + "".join(f"\t{3 + bit}\tv(trim{bit})\tvoltage\n" for bit in range(4))
             + "Binary:\n")
-    data = b"".join(struct.pack("<7d", t, v, VDD, *bits)
+    data = b"".join(struct.pack("<7d", t, scale * v, supply, *(scale * b for b in bits))
                     for t, v, bits in zip(times, values, pins(times, list(changes))))
     return head.encode() + data
 
@@ -243,6 +245,38 @@ def test_window_naming_a_missing_plot_fails(tmp_path):
     folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop))],
                         [(2, *measured(rises, 2, 6))])
     with pytest.raises(crossings.CountError, match="names plot 2"):
+        crossings.count_errors(folder)
+
+
+@pytest.mark.parametrize("supply", [1.5, 3.0, 3.6])
+def test_threshold_is_half_the_plots_supply(tmp_path, supply):
+    # A clock that swings to 1.5 V never reaches 1.65 V, half the nominal supply.
+    rises, falls, stop = periodic()
+    folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop), supply=supply)],
+                        [(1, *measured(rises, 2, 6))])
+    assert crossings.count_errors(folder)[0] < 1e-3
+
+
+def test_raw_without_the_supply_fails(tmp_path):
+    folder = good_folder(tmp_path)
+    data = (folder / crossings.WAVES).read_bytes()
+    (folder / crossings.WAVES).write_bytes(data.replace(b"v(vdd)", b"v(vdx)"))
+    with pytest.raises(crossings.CountError, match="no vector v\\(vdd\\)"):
+        crossings.count_errors(folder)
+
+
+@pytest.mark.parametrize("count", [0, 1])
+def test_plot_with_fewer_than_two_rising_crossings_fails(tmp_path, count):
+    rises, falls = [10e-9][:count], [35e-9][:count]
+    folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, 100e-9))],
+                        [(1, 5e-9, 50e-9, 20.0)])
+    with pytest.raises(crossings.CountError, match=f"rises through VDD/2 {count} times"):
+        crossings.count_errors(folder)
+
+
+def test_plot_of_one_point_fails(tmp_path):
+    folder = run_folder(tmp_path, [plot_bytes([0.0], [0.0])], [(1, 0.0, 1e-9, 20.0)])
+    with pytest.raises(crossings.CountError, match="has 1 points"):
         crossings.count_errors(folder)
 
 

@@ -13,8 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ladder  # noqa: E402
 from layout_reader import port_boxes, read  # noqa: E402
-from primitives import build, resistor_ladder, rules  # noqa: E402
-from primitives.guard_ring import MARGIN  # noqa: E402
+from primitives import build, resistor_ladder  # noqa: E402
 from primitives.magic import GridError  # noqa: E402
 from primitives.mos import SizeError  # noqa: E402
 
@@ -59,17 +58,13 @@ def chain(paint):
     return drawn, joined
 
 
-# generator against its SPICE
+# resistor segments against the SPICE, which LVS does not compare
 
 @pytest.mark.parametrize("name", LADDERS)
-def test_ladder_ports_and_segments_match_the_spice(name):
+def test_resistor_segments_match_the_spice_which_lvs_does_not_compare(name):
     layout, subckt = build.build_instance(name, INSTANCES[name])
-    _, top_ports = read(layout.tcl())
-    assert top_ports == subckt.ports == ["top", "bottom", "vss"]
     core_layout, core_subckt = layout.subcells[0][0], subckt.children[0]
-    text = core_layout.tcl()
-    paint, core_ports = read(text)
-    assert core_ports == core_subckt.ports
+    paint, _ = read(core_layout.tcl())
     drawn = segments(paint)
     spice = [(p["w"], p["l"]) for _, model, _, p in core_subckt.devices]
     assert {model for _, model, _, _ in core_subckt.devices} == {"sky130_fd_pr__res_high_po"}
@@ -99,15 +94,6 @@ def test_serpentine_joins_alternate_ends_and_ends_at_the_ports(count):
     assert nodes[0][0] == "bottom" and nodes[-1][1] == "top"
     assert all(a[1] == b[0] for a, b in zip(nodes, nodes[1:]))
     assert all(n[2] == "vss" for n in nodes)
-
-
-def test_core_keeps_poly_9_to_the_ring():
-    layout, _ = resistor_ladder.core("ladder", segments=3, segment_length=5.0)
-    outline = layout.bbox()
-    resistor = layout.bbox(["xhrpoly", "xpc"])
-    gaps = (resistor.x0 - outline.x0, resistor.y0 - outline.y0,
-            outline.x1 - resistor.x1, outline.y1 - resistor.y1)
-    assert min(gaps) + MARGIN >= rules.rule("poly.9") - 1e-9
 
 
 def test_reader_sees_a_changed_segment():
@@ -228,7 +214,7 @@ def test_kit_values_at_the_slow_high_corner():
     header().replace(".param corner_factor=1\n", ""),
     header().replace(".param corner_factor=1", ".param corner_factor=one"),
     header() + f".include {KIT / 'continuous/parameters_res_high.spice'}\n",
-    header().replace("parameters_fet_tt.spice", "parameters_fet_none.spice"),
+    header().replace("parameters_fet_tt.spice", "parameters_fet_nokit.spice"),
 ])
 def test_kit_values_from_a_wrong_header_fail(text):
     with pytest.raises(ladder.LadderError):
@@ -279,26 +265,25 @@ def test_log_that_is_garbled_or_short_fails(log):
         ladder.parse(log)
 
 
-# figures and limits
+# figures
 
 def expected():
     return {t: ladder.hand(TYPICAL, SHAPE, t) for t in ladder.TEMPERATURES}
 
 
-def test_real_ladder_passes():
+def test_real_ladder_departs_by_nothing():
     found = ladder.figures(expected(), expected())
     assert found["departure_pct"] == pytest.approx(0.0)
-    assert ladder.judge(found) == []
+    assert found["r27_kohm"] == pytest.approx(expected()[27] / 1e3, rel=1e-12)
 
 
-def test_flat_resistor_fails():
+def test_flat_resistor_shows_no_ratio_and_departs():
     hand = expected()
     flat = {t: hand[27] for t in ladder.TEMPERATURES}
     found = ladder.figures(flat, hand)
-    misses = ladder.judge(found)
     assert found["ratio"] == 1.0
-    assert any(m.startswith("ratio") for m in misses)
-    assert any(m.startswith("departure_pct") for m in misses)
+    # the worst departure is at 125 C, where the body has risen most from 27 C
+    assert found["departure_pct"] == pytest.approx(100 * (1 - hand[27] / hand[125]), rel=1e-12)
 
 
 @pytest.mark.parametrize("worst", [-40, 125])
@@ -313,35 +298,6 @@ def test_worst_departure_is_found_in_both_orders(worst):
 
 def good():
     return {"r27_kohm": 1004.3, "departure_pct": 0.001, "ratio": 1.091}
-
-
-@pytest.mark.parametrize("name,value", [("r27_kohm", 749.99), ("r27_kohm", 1500.01),
-                                        ("departure_pct", 1.001), ("ratio", 1.0599),
-                                        ("ratio", 1.1201), ("ratio", math.nan)])
-def test_figure_just_past_a_limit_fails(name, value):
-    found = dict(good(), **{name: value})
-    assert [m.split()[0] for m in ladder.judge(found)] == [name]
-
-
-@pytest.mark.parametrize("name,value", [("r27_kohm", 750.0), ("r27_kohm", 1500.0),
-                                        ("departure_pct", 1.0), ("ratio", 1.06), ("ratio", 1.12)])
-def test_figure_at_a_limit_passes(name, value):
-    assert ladder.judge(dict(good(), **{name: value})) == []
-
-
-def test_missing_figure_fails():
-    found = good()
-    del found["ratio"]
-    assert ladder.judge(found) == ["ratio was not measured"]
-
-
-def test_limits_are_the_configurations_rows():
-    rows = {}
-    for path in sorted((ROOT / "signoff").glob("*.toml")):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            if row.get("figure", "").startswith("ladder."):
-                rows[row["figure"].split(".", 1)[1]] = (row.get("min"), row.get("max"))
-    assert rows == ladder.LIMITS
 
 
 def test_report_prints_each_figure_once_as_name_equals_number():
@@ -405,12 +361,10 @@ def _run(tmp_path, model):
 def test_ngspice_high_po_meets_the_hand_value(tmp_path):
     found = _run(tmp_path, "sky130_fd_pr__res_high_po")
     assert found["departure_pct"] < 0.01
-    assert ladder.judge(found) == []
 
 
-def test_ngspice_xhigh_po_stand_in_fails(tmp_path):
+def test_ngspice_xhigh_po_stand_in_is_flat(tmp_path):
+    # xhigh_po has no temperature coefficient and about seven times the sheet resistance
     found = _run(tmp_path, "sky130_fd_pr__res_xhigh_po")
     assert found["ratio"] == pytest.approx(1.0, abs=1e-3)
-    misses = ladder.judge(found)
-    assert any(m.startswith("ratio") for m in misses)
-    assert any(m.startswith("departure_pct") for m in misses)
+    assert found["departure_pct"] > 500

@@ -66,6 +66,17 @@ def test_mean_sigma_and_extremes(tmp_path):
     assert "| Frequency after the search (MHz) | 20.000 | 0.707 | 19.500 | 20.500 |" in text
 
 
+def test_extremes_of_values_in_no_order(tmp_path):
+    # the least and greatest frequencies sit neither first nor last
+    make_runs(tmp_path, [(8, 20.2), (8, 19.3), (8, 20.9), (8, 19.8)],
+              [even(13.5), even(11.8, 0.9), even(14.4), even(13.6)])
+    text = mc_report.report(tmp_path, 4)
+    # code 8 frequencies are 19.9, 19.0, 20.8 and 20.0
+    assert "| Code 8 frequency, before trim (MHz) | 19.925 | 0.737 | 19.000 | 20.800 |" in text
+    assert "| Frequency after the search (MHz) | 20.050 | 0.676 | 19.300 | 20.900 |" in text
+    assert "| Trim step, all 15 of each sample (%) | 4.125 | 0.218 | 4.000 | 4.500 |" in text
+
+
 def test_widest_step_named_in_either_order(tmp_path):
     first, second = even(), even()
     first[1][2], second[1][2] = 3.0, 5.0
@@ -113,3 +124,17 @@ def test_one_sample_fails(tmp_path):
     make_runs(tmp_path, [(8, 20.0)], [even()])
     with pytest.raises(mc_report.ReportError, match="needs two at least"):
         mc_report.report(tmp_path, 1)
+
+
+@pytest.mark.parametrize("bench, line", [("search", "freq_mhz = nan"),
+                                         ("search", "freq_mhz = inf"),
+                                         ("trim", "step_pct = nan")])
+def test_value_that_is_not_finite_fails(tmp_path, bench, line):
+    make_runs(tmp_path, [(8, 20.0), (8, 20.0)], [even(), even()])
+    log = tmp_path / "spec" / bench / "tt_temp_27.0_vdd_3.3_sample_2" / "run.log"
+    name = line.split()[0]
+    kept = [text for text in log.read_text().splitlines() if not text.startswith(name)]
+    count = 15 if name == "step_pct" else 1
+    log.write_text("\n".join(kept + [line] + [f"{name} = 4.0"] * (count - 1)) + "\n")
+    with pytest.raises(mc_report.ReportError, match="not finite"):
+        mc_report.report(tmp_path, 2)

@@ -182,6 +182,26 @@ def test_fit_with_too_few_points_fails():
         model.fit_line([1.0, 1.1], [1e-7, 2e-7], 0.42, 1.0)
 
 
+def window_points(count):
+    """count points of a square law inside the fit window at W/L = 0.42, with one below
+    and one above it."""
+    volts = [1.0 + 0.1 * k for k in range(count + 2)]
+    low, high = (limit * 0.42 for limit in model.FIT_PER_SQUARE)
+    amps = [low / 2] + [low * 1.5 ** (k + 1) for k in range(count)] + [high * 2]
+    assert amps[count] < high
+    return volts, amps
+
+
+def test_fit_with_the_least_point_count_runs():
+    vt, k = model.fit_line(*window_points(5), 0.42, 1.0)
+    assert math.isfinite(vt) and k > 0
+
+
+def test_fit_with_one_point_too_few_fails():
+    with pytest.raises(model.ModelError, match="only 4 points inside the fit window"):
+        model.fit_line(*window_points(4), 0.42, 1.0)
+
+
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(model.ModelError, match="PDK_ROOT is not set"):
@@ -203,8 +223,10 @@ def test_log_is_read():
 @pytest.mark.parametrize("text", ["", "freq_mhz = 1.98e+01\n", GOOD.replace("2.309300e+01", "x"),
                                   GOOD + GOOD, GOOD.replace("1.982700e+01", "0"),
                                   GOOD.replace("2.309300e+01", "-2.3e+01"),
-                                  GOOD.replace("1.982700e+01", "nan")],
-                         ids=["missing", "short", "garbled", "twice", "zero", "negative", "nan"])
+                                  GOOD.replace("1.982700e+01", "nan"),
+                                  GOOD.replace("2.309300e+01", "inf")],
+                         ids=["missing", "short", "garbled", "twice", "zero", "negative", "nan",
+                              "infinite"])
 def test_bad_log_fails(text):
     with pytest.raises(model.ModelError):
         model.parse(text)

@@ -119,5 +119,8 @@ def test_clock_too_slow_for_the_run_prints_no_frequency(tmp_path):
     # third edge is never found.
     values, done = run("tune", tmp_path, base_mhz=1, step_mhz=0)
     assert "freq_mhz" not in values
-    with pytest.raises(crossings.CountError):
+    assert "meas tran t_first when v(clk)=1.650000e+00 rise=3 failed!" in done.stdout
+    assert "meas tran t_last when v(clk)=1.650000e+00 rise=8 failed!" in done.stdout
+    # the deck writes the window line with both times and the frequency left empty
+    with pytest.raises(crossings.CountError, match=r"crossings.txt:1: cannot parse 'window 1 +10'"):
         crossings.count_errors(tmp_path)

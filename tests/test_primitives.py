@@ -17,31 +17,10 @@ from primitives.mos import MosRow, SizeError  # noqa: E402
 from primitives.spice import Subcircuit  # noqa: E402
 
 INSTANCES = tomllib.loads((ROOT / "primitives" / "instances.toml").read_text())
-# the ladder has no transistors and its own read-back in test_ladder.py
-MOS_INSTANCES = sorted(name for name, table in INSTANCES.items()
-                       if table["cell"] != "resistor_ladder")
 KIND = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p"}
 
 
-def spice_gates(subckt):
-    return sorted((KIND[model], round(p["w"], 3), round(p["l"], 3))
-                  for _, model, _, p in subckt.devices)
-
-
-# schematic against layout
-
-@pytest.mark.parametrize("name", MOS_INSTANCES)
-def test_instance_ports_and_sizes_match_the_tcl(name):
-    layout, subckt = build.build_instance(name, INSTANCES[name])
-    _, top_ports = read(layout.tcl())
-    assert top_ports == subckt.ports
-    core_layout = layout.subcells[0][0]
-    core_subckt = subckt.children[0]
-    paint, core_ports = read(core_layout.tcl())
-    assert core_ports == core_subckt.ports
-    assert gates(paint) == spice_gates(core_subckt)
-    assert gates(paint), "the core draws no transistor"
-
+# drawn gates against the sizes asked for
 
 def test_starving_nmos_has_two_fingers_of_its_width():
     layout, subckt = starved_inverter.core("stage", wn=0.5, starve_n=1.2)
@@ -52,11 +31,13 @@ def test_starving_nmos_has_two_fingers_of_its_width():
     assert gates(paint).count(("n", 0.5, 1.2)) == 2
 
 
+# layout reader
+
 def test_reader_sees_a_changed_width():
-    layout, subckt = mos_capacitor.core("cap", width=0.84)
+    layout, _ = mos_capacitor.core("cap", width=0.84)
     text = layout.tcl().replace("box 0.000um 0.000um", "box 0.000um 0.050um", 1)
-    paint, _ = read(text)
-    assert gates(paint) != spice_gates(subckt)
+    assert text != layout.tcl()
+    assert gates(read(text)[0]) != gates(read(layout.tcl())[0])
 
 
 def test_reader_refuses_garbled_tcl():

@@ -144,10 +144,9 @@ def test_flip_flop_is_the_transmission_gate_master_slave():
     assert _edges(subckt) == sorted(want)
 
 
-def test_flip_flop_sizes_match_its_tcl():
-    layout, subckt = flip_flop.core("ff", wn=0.5, wp=1.0, length=0.6)
-    paint, ports = read(layout.tcl())
-    assert ports == flip_flop.PORTS
+def test_flip_flop_draws_its_gates_at_the_sizes_asked_for():
+    layout, _ = flip_flop.core("ff", wn=0.5, wp=1.0, length=0.6)
+    paint, _ = read(layout.tcl())
     assert gates(paint) == sorted([("n", 0.5, 0.6)] * 11 + [("p", 1.0, 0.6)] * 11)
 
 

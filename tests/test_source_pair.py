@@ -25,31 +25,25 @@ def devices(subckt, kind):
     return [(*nodes, p["w"], p["l"]) for _, nodes, p in sorted(out)]
 
 
-def spice_gates(subckt):
-    return sorted((KIND[model], round(p["w"], 3), round(p["l"], 3))
-                  for _, model, _, p in subckt.devices)
-
-
-# schematic against layout
+# drawn gates against the sizes asked for
 
 @pytest.mark.parametrize("params", [dict(width=0.42, length=0.5, units=1),
                                     dict(width=0.84, length=2.0, units=2),
                                     dict(width=1.0, length=1.0, units=3)])
-def test_ports_and_sizes_read_back_from_the_tcl(params):
+def test_strips_are_drawn_at_the_size_asked_for(params):
     layout, subckt = source_pair.core("pair", **params)
-    paint, ports = read(layout.tcl())
-    assert ports == subckt.ports == ["up", "down", "pbias", "nbias", "vdd", "vss"]
-    assert gates(paint) == spice_gates(subckt)
-    strips = 2 * (params["units"] + 2)
-    assert len(gates(paint)) == strips
+    assert subckt.ports == ["up", "down", "pbias", "nbias", "vdd", "vss"]
+    # each side holds its units and a dummy at either end
+    strips = params["units"] + 2
+    size = (params["width"], params["length"])
+    assert gates(read(layout.tcl())[0]) == [("n", *size)] * strips + [("p", *size)] * strips
 
 
 @pytest.mark.parametrize("name", PAIRS)
 def test_instances_sit_in_the_deep_nwell_ring(name):
     assert INSTANCES[name]["ring"] == "ptap" and INSTANCES[name]["deep_nwell"] is True
-    layout, subckt = build.build_instance(name, INSTANCES[name])
-    paint, ports = read(layout.tcl())
-    assert ports == subckt.ports
+    layout, _ = build.build_instance(name, INSTANCES[name])
+    paint, _ = read(layout.tcl())
     assert paint.get("dnwell"), "no deep n-well drawn"
 
 

@@ -194,6 +194,15 @@ def test_clock_that_falls_with_the_code_fails():
     assert any(m.startswith("high: 13.000 MHz at code 1111, not above") for m in misses)
 
 
+@pytest.mark.parametrize("mixed, miss", [
+    (13.3, "mixed: 13.300 MHz at code 0101, not above 13.300 MHz at code 0000"),
+    (19.8, "reset: 19.800 MHz at code 1000, not above 19.800 MHz at code 0101"),
+])
+def test_clock_equal_to_another_codes_fails(mixed, miss):
+    # code 0101 sits between code 0000 at 13.3 MHz and code 1000 at 19.8 MHz
+    assert judged(clocks={"mixed": mixed}) == [miss]
+
+
 @pytest.mark.parametrize("mixed", [13.2, 19.9])
 def test_clock_out_of_order_on_either_side_fails(mixed):
     misses = judged(clocks={"mixed": mixed})

@@ -84,7 +84,9 @@ def test_lookup_of_a_corner_without_a_row_fails():
     (".func trim_table_code(id) {id == 0 ? 8 : 9}\n", "cannot parse"),
     (".func trim_table_code(id) {id == 0 ? 8 : id = 1 ? 9 : -1}\n", "cannot parse"),
     (".func trim_table_code(id) {id == 0 ? 8 : id == 0 ? 9 : -1}\n", "twice"),
+    (".func trim_table_code(id) {id == 0 ? 16 : -1}\n", "not a 4-bit code"),
     (".func trim_table_code(id) {id == 0 ? 17 : -1}\n", "not a 4-bit code"),
+    (".func trim_table_code(id) {id == 0 ? -1 : -1}\n", "cannot parse"),
     (".func trim_table_code(id) {-1}\n", "no row"),
 ])
 def test_garbled_table_fails(tmp_path, text, message):
@@ -112,12 +114,26 @@ def test_search_run_is_read(tmp_path):
     assert trim_table.parse_run(search_run(tmp_path)) == (1, 12, pytest.approx(20.306))
 
 
+@pytest.mark.parametrize("code", [0, 15])
+def test_search_run_at_either_end_of_the_range_is_read(tmp_path, code):
+    log = f"code = {code:e}\nfreq_mhz = 2.0e+01\n"
+    assert trim_table.parse_run(search_run(tmp_path, log=log))[1] == code
+
+
+def test_table_of_codes_0_and_15_is_read(tmp_path):
+    path = tmp_path / "table.spice"
+    path.write_text(".func trim_table_code(id) {id == 0 ? 0 : id == 1 ? 15 : -1}\n")
+    assert trim_table.read(path) == {0: 0, 1: 15}
+
+
 @pytest.mark.parametrize("deck, log, message", [
     ("", None, "expected one corner_id"),
     (".param corner_id=1\n.param corner_id=2\n", None, "expected one corner_id"),
     (None, "code = 1.200000e+01\n", "no code and freq_mhz"),
     (None, "code = 1.650000e+01\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
     (None, "code = 1.600000e+01\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
+    (None, "code = -1.000000e+00\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
+    (".param corner_id=one\n", None, "corner_id 'one'"),
     (None, "code = twelve\nfreq_mhz = 2.0e+01\n", "cannot parse"),
     (None, "code = inf\nfreq_mhz = 2.0e+01\n", "not finite"),
     (None, "code = 8.0\nfreq_mhz = nan\n", "not finite"),
