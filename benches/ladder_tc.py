@@ -73,7 +73,7 @@ def parse(log):
             sys.exit(f"cannot parse: {line!r}")
         if analysed is None or abs(analysed - celsius) > 1e-6:
             sys.exit(f"result for {celsius} C follows an analysis at {analysed} C")
-        if celsius in values or any(not r > 0 for r in resistances):
+        if celsius in values or any(not 0 < r < float("inf") for r in resistances):
             sys.exit(f"unexpected result: {line!r}")
         values[celsius] = dict(zip(DEVICES, resistances))
         analysed = None

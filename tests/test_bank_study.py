@@ -97,9 +97,11 @@ def test_pelgrom_of_the_msb_step():
     assert shorter == pytest.approx(estimate * math.sqrt(2))
 
 
-def test_pelgrom_needs_an_overdrive():
-    with pytest.raises(bank_study.StudyError):
-        bank_study.pelgrom(0.012, 1.0, 0.42, 8.0, 0.0)
+@pytest.mark.parametrize("width, length, overdrive",
+                         [(0.42, 8.0, 0.0), (0.0, 8.0, 0.3), (0.42, 0.0, 0.3)])
+def test_pelgrom_needs_a_positive_overdrive_and_size(width, length, overdrive):
+    with pytest.raises(bank_study.StudyError, match="must be positive"):
+        bank_study.pelgrom(0.012, 1.0, width, length, overdrive)
 
 
 def test_report_names_the_kit_parameter(tmp_path):
@@ -112,6 +114,20 @@ def test_report_names_the_kit_parameter(tmp_path):
 def test_runs_without_mismatch_fail(tmp_path):
     make(tmp_path, [even(), even()], switch=0)
     with pytest.raises(bank_study.StudyError, match="no mismatch"):
+        bank_study.report(tmp_path, 2, DESIGN)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param mismatch_factor=1\n", "", "found 0"),
+    (".param mismatch_factor=1\n", ".param mismatch_factor=1\n.param mismatch_factor=2\n",
+     "found 2"),
+])
+def test_header_needs_one_mismatch_factor(tmp_path, old, new, message):
+    make(tmp_path, [even(), even()])
+    header = tmp_path / "spec" / "bias" / "tt_temp_27.0_vdd_3.3_sample_1" / "header.spice"
+    header.write_text(header.read_text().replace(old, new))
+    with pytest.raises(bank_study.StudyError,
+                       match=f"expected one .param mismatch_factor, {message}"):
         bank_study.report(tmp_path, 2, DESIGN)
 
 
@@ -129,10 +145,25 @@ def test_garbled_kit_parameter_fails(tmp_path):
         bank_study.report(tmp_path, 2, DESIGN)
 
 
+def test_repeated_kit_parameter_fails(tmp_path):
+    models = kit(tmp_path)
+    models.write_text(models.read_text()
+                      + "+ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.300e-02\n")
+    make(tmp_path, [even(), even()], models=models)
+    with pytest.raises(bank_study.StudyError, match="expected one .*, found 2"):
+        bank_study.report(tmp_path, 2, DESIGN)
+
+
 def test_missing_samples_fail(tmp_path):
     make(tmp_path, [even(), even()])
     with pytest.raises(bank_study.StudyError, match="expected 3"):
         bank_study.report(tmp_path, 3, DESIGN)
+
+
+def test_extra_samples_fail(tmp_path):
+    make(tmp_path, [even(), even(), even()])
+    with pytest.raises(bank_study.StudyError, match="3 mismatch runs, expected 2"):
+        bank_study.report(tmp_path, 2, DESIGN)
 
 
 def test_no_runs_fail(tmp_path):
@@ -146,11 +177,17 @@ def test_short_run_fails(tmp_path):
         bank_study.report(tmp_path, 2, DESIGN)
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("step_pct = ", "step_pct = x", "cannot parse"),
+    ("nbias_code8_ua = 1.400000e+00", "nbias_code8_ua = 0", "not positive"),
+    ("nbias_code8_ua = ", "nbias_code8_ua = 1.4\nnbias_code8_ua = ",
+     "15 steps and 2 code-8 currents"),
+])
+def test_garbled_value_fails(tmp_path, old, new, message):
     make(tmp_path, [even(), even()])
     log = tmp_path / "spec" / "bias" / "tt_temp_27.0_vdd_3.3_sample_2" / "command.log"
-    log.write_text(log.read_text().replace("step_pct = ", "step_pct = x", 1))
-    with pytest.raises(bank_study.StudyError, match="cannot parse"):
+    log.write_text(log.read_text().replace(old, new, 1))
+    with pytest.raises(bank_study.StudyError, match=message):
         bank_study.report(tmp_path, 2, DESIGN)
 
 

@@ -68,9 +68,13 @@ def test_report_picks_the_flatter_connection_in_both_orders(flat_well, dipped_we
     assert f"tt: well at {flat_well} is flattest" in text
 
 
-def test_summary_without_a_report_point_fails():
-    with pytest.raises(cv.CvError):
-        cv.summarize(VG[1:], _flat(5e-15)[1:])
+@pytest.mark.parametrize("vg,message", [
+    (VG[1:], "no sweep point at 0.0 V"),
+    (np.insert(VG, 33, 1.65), "no sweep point at 1.65 V"),
+], ids=["missing", "doubled"])
+def test_summary_without_one_report_point_fails(vg, message):
+    with pytest.raises(cv.CvError, match=message):
+        cv.summarize(vg, np.full(len(vg), 5e-15))
 
 
 def test_hand_capacitance_is_the_oxide_plate():
@@ -95,17 +99,27 @@ def test_ladder_log_is_read():
     assert values[125]["high_po"] == 53780 and values[-40]["xhigh_po"] == 368570
 
 
-@pytest.mark.parametrize("log", [
-    GOOD_LOG.replace("ladder_tc 125 53780 368540", "ladder_tc 125 53780"),
-    GOOD_LOG.replace("53780", "fifty"),
-    GOOD_LOG.replace("ladder_tc 27 50710 368580\n", ""),
-    GOOD_LOG.replace("TEMP = 125.000000", "TEMP = 27.000000"),
-    GOOD_LOG + "\nError: unknown subckt",
-    GOOD_LOG.replace("53780", "-53780"),
-    "",
+@pytest.mark.parametrize("log,message", [
+    (GOOD_LOG.replace("ladder_tc 125 53780 368540", "ladder_tc 125 53780"), "cannot parse"),
+    (GOOD_LOG.replace("53780", "fifty"), "cannot parse"),
+    (GOOD_LOG.replace("ladder_tc 27 50710 368580\n", ""), r"results missing for \[27\] C"),
+    (GOOD_LOG.replace("TEMP = 125.000000", "TEMP = 27.000000"), "follows an analysis at 27.0 C"),
+    (GOOD_LOG.replace("TEMP = 27.000000", "TEMP = 27.000010"), "follows an analysis at 27.00001 C"),
+    (GOOD_LOG.replace("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", ""),
+     "follows an analysis at None C"),
+    (GOOD_LOG + "\nError: unknown subckt", "reported errors"),
+    (GOOD_LOG.replace("53780", "-53780"), "unexpected result"),
+    (GOOD_LOG.replace("ladder_tc 27 50710", "ladder_tc 27 0"), "unexpected result"),
+    (GOOD_LOG.replace("ladder_tc 27 50710", "ladder_tc 27 nan"), "unexpected result"),
+    (GOOD_LOG.replace("ladder_tc 27 50710", "ladder_tc 27 inf"), "unexpected result"),
+    (GOOD_LOG + "\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+     "\nladder_tc 27 50710 368580", "unexpected result"),
+    (GOOD_LOG + "\nDoing analysis at TEMP = 85.000000 and TNOM = 27.000000"
+     "\nladder_tc 85 52500 368550", r"results missing for \[\] C"),
+    ("", r"results missing for \[-40, 27, 125\] C"),
 ])
-def test_ladder_log_that_is_garbled_or_short_fails(log):
-    with pytest.raises(SystemExit):
+def test_ladder_log_that_is_garbled_or_short_fails(log, message):
+    with pytest.raises(SystemExit, match=message):
         ladder_tc.parse(log)
 
 
@@ -114,6 +128,8 @@ def test_ladder_hand_values_follow_the_sign_of_the_coefficient():
     assert ladder_tc.hand(368e3, "xhigh_po", 125) < 368e3 < ladder_tc.hand(368e3, "xhigh_po", -40)
     # 1 + 0.514e-3 * 98 + 0.122e-5 * 98^2 = 1.06209
     assert ladder_tc.hand(1.0, "high_po", 125) == pytest.approx(1.06209, rel=1e-5)
+    # 1 - 2.47e-3 * 98 + 2.7e-6 * 98^2 = 0.7838708
+    assert ladder_tc.hand(1.0, "xhigh_po", 125) == pytest.approx(0.7838708, rel=1e-6)
 
 
 # capacitor sizes come through the instance checks

@@ -128,9 +128,11 @@ def test_garbled_result_fails():
         bias_core.parse(log_of(linear(), extra=["result drop 8 1.2.3"]))
 
 
-def test_unknown_result_fails():
-    with pytest.raises(bias_core.BenchError, match="unexpected"):
-        bias_core.parse(log_of(linear(), extra=["result other 8 1e-3"]))
+@pytest.mark.parametrize("line, message", [("result other 8 1e-3", "unexpected"),
+                                           ("result drop 7 1e-3", "drop at codes")])
+def test_unknown_result_fails(line, message):
+    with pytest.raises(bias_core.BenchError, match=message):
+        bias_core.parse(log_of(linear(), extra=[line]))
 
 
 def test_ngspice_error_fails():
@@ -181,8 +183,9 @@ def test_figures():
     assert text.count("idd_off_na = ") == 2
 
 
-@pytest.mark.parametrize("hand", [{0: 1e-6, 8: 1e-6}, {0: 1e-6, 8: 0.0, 15: 1e-6}])
-def test_missing_or_zero_hand_value_fails(hand):
+@pytest.mark.parametrize("hand", [{0: 1e-6, 8: 1e-6}, {0: 1e-6, 8: 0.0, 15: 1e-6},
+                                  {0: -1e-6, 8: 1e-6, 15: 1e-6}])
+def test_missing_or_not_positive_hand_value_fails(hand):
     with pytest.raises(bias_core.BenchError, match="hand value"):
         bias_core.figures(bias_core.parse(log_of(linear())), hand)
 
@@ -197,6 +200,19 @@ def test_missing_environment_fails(monkeypatch, tmp_path, capsys, unset):
     monkeypatch.delenv(unset)
     assert bias_core.main([]) == 1
     assert f"{unset}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_missing_file_fails(monkeypatch, tmp_path, capsys, missing):
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
+                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, str(value))
+    (tmp_path / "h").write_text("")
+    (tmp_path / "n").write_text("")
+    path = Path(os.environ[missing])
+    path.unlink()
+    assert bias_core.main([]) == 1
+    assert f"{path}: no such file" in capsys.readouterr().err
 
 
 def test_garbled_supply_fails(monkeypatch, tmp_path, capsys):

@@ -218,6 +218,15 @@ def test_garbled_window_line_fails(tmp_path, line):
         crossings.count_errors(folder)
 
 
+@pytest.mark.parametrize("line", ["window 1 1e-7 1e-7 20 0", "window 1 -1e-7 3e-7 20 0",
+                                  "window 1 1e-7 3e-7 0 0"])
+def test_window_that_was_not_measured_fails(tmp_path, line):
+    folder = good_folder(tmp_path)
+    (folder / crossings.WINDOWS).write_text(line + "\n")
+    with pytest.raises(crossings.CountError, match="is not a measured window"):
+        crossings.count_errors(folder)
+
+
 def test_empty_window_file_fails(tmp_path):
     folder = good_folder(tmp_path)
     (folder / crossings.WINDOWS).write_text("\n")
@@ -228,6 +237,17 @@ def test_empty_window_file_fails(tmp_path):
 def test_window_past_the_plot_fails(tmp_path):
     folder = good_folder(tmp_path)
     (folder / crossings.WINDOWS).write_text("window 1 1e-7 9e-7 20 0\n")
+    with pytest.raises(crossings.CountError, match="outside the plot"):
+        crossings.count_errors(folder)
+
+
+def test_window_before_the_plot_fails(tmp_path):
+    # the plot's first 30 ns are cut off, and the window opens at 20 ns
+    rises, falls, stop = periodic()
+    times, values = clock(rises, falls, stop)
+    kept = [index for index, time in enumerate(times) if time >= 30e-9]
+    waves = plot_bytes([times[i] for i in kept], [values[i] for i in kept])
+    folder = run_folder(tmp_path, [waves], [(1, 20e-9, measured(rises, 2, 6)[1], 20.0)])
     with pytest.raises(crossings.CountError, match="outside the plot"):
         crossings.count_errors(folder)
 
@@ -384,6 +404,16 @@ def test_pins_changing_just_before_the_last_edge_fail(tmp_path):
 
 def test_pins_changing_just_after_the_last_edge_pass(tmp_path):
     assert max(crossings.count_errors(trim_run(tmp_path, change_after=0.1e-9))) < 1e-3
+
+
+def test_window_starting_on_a_segment_boundary_is_in_the_later_segment(tmp_path):
+    folder = trim_run(tmp_path)
+    plot = raw.read(folder / crossings.WAVES)[0]
+    found = crossings.edges(plot)
+    boundary = found.stretches[1][0]
+    window = crossings.Window(1, boundary, boundary + 10e-9, 20.0, 7)
+    with pytest.raises(crossings.CountError, match="of code 7 starts 0 rising edges into"):
+        crossings.check_placement(window, found.stretches, found.rises, found.tolerance)
 
 
 def test_window_labelled_with_another_code_fails(tmp_path):

@@ -55,11 +55,13 @@ def test_missing_value_raises(name):
         reference.parse(log(text), 27.0)
 
 
-@pytest.mark.parametrize("garbled", ["clk_mhz = 1.98260414e+0l", "clk_mhz = ", "clk_mhz = nan",
-                                     "clk_mhz = 1.98e+01 MHz", "clk_mhz == 1.98e+01"])
-def test_garbled_value_raises(garbled):
+@pytest.mark.parametrize("garbled,message", [
+    ("clk_mhz = 1.98260414e+0l", "cannot parse"), ("clk_mhz = ", "cannot parse"),
+    ("clk_mhz = nan", "cannot parse"), ("clk_mhz = 1.98e+01 MHz", "cannot parse"),
+    ("clk_mhz == 1.98e+01", "cannot parse"), ("clk_mhz = 1e999", "clk_mhz is inf")])
+def test_garbled_value_raises(garbled, message):
     text = VALUES.replace("clk_mhz = 1.98260414e+01", garbled)
-    with pytest.raises(reference.DividerError):
+    with pytest.raises(reference.DividerError, match=message):
         reference.parse(log(text), 27.0)
 
 
@@ -74,6 +76,11 @@ def test_frequency_that_is_not_positive_raises(line):
         reference.parse(log(VALUES.replace("clk_mhz = 1.98260414e+01", line)), 27.0)
 
 
+def test_zero_agreement_parses():
+    text = VALUES.replace("agreement_pct = 3.22173172e-04", "agreement_pct = 0.00000000e+00")
+    assert reference.parse(log(text), 27.0)["agreement_pct"] == 0.0
+
+
 def test_failed_measurement_raises():
     # a reference that never toggles, as the deck reports it
     text = log().replace(
@@ -86,6 +93,14 @@ def test_failed_measurement_raises():
 def test_analysis_at_another_temperature_raises():
     with pytest.raises(reference.DividerError, match="TEMP"):
         reference.parse(log(), 85.0)
+
+
+@pytest.mark.parametrize("first,second", [(27, 85), (85, 27)])
+def test_analyses_at_two_temperatures_raise(first, second):
+    analysis = "Doing analysis at TEMP = {:.6f} and TNOM = 27.000000\n"
+    text = log().replace(analysis.format(27), analysis.format(first) + analysis.format(second))
+    with pytest.raises(reference.DividerError, match="TEMP"):
+        reference.parse(text, 27.0)
 
 
 def test_log_without_an_analysis_raises():
@@ -125,6 +140,34 @@ def test_reference_off_half_the_ring_fails():
     assert len(misses) == 1 and "not half of ring_mhz" in misses[0]
 
 
+@pytest.mark.parametrize("order", [+1, -1])
+def test_reference_just_inside_half_the_ring_passes_in_both_orders(order):
+    ref = 20.0
+    assert reference.judge(printed(ref, ref, ring=2 * ref / (1 + order * 0.00499))) == []
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_reference_just_past_half_the_ring_fails_in_both_orders(order):
+    ref = 20.0
+    misses = reference.judge(printed(ref, ref, ring=2 * ref / (1 + order * 0.00501)))
+    assert len(misses) == 1 and "not half of ring_mhz" in misses[0]
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_printed_agreement_just_inside_the_slack_passes(order):
+    values = printed(19.83, 19.80)
+    values["agreement_pct"] += order * 0.9e-4
+    assert reference.judge(values) == []
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_printed_agreement_just_past_the_slack_fails(order):
+    values = printed(19.83, 19.80)
+    values["agreement_pct"] += order * 1.1e-4
+    misses = reference.judge(values)
+    assert len(misses) == 1 and "printed as" in misses[0]
+
+
 def test_printed_agreement_that_disagrees_with_the_values_fails():
     values = dict(printed(19.83, 19.80), agreement_pct=0.0)
     assert any("printed as" in text for text in reference.judge(values))
@@ -150,9 +193,17 @@ def test_deck_without_a_line_to_set_raises(line):
         reference.deck(reference.Point(), "ring_oscillator.spice", template)
 
 
-def test_code_outside_four_bits_raises():
+@pytest.mark.parametrize("line", [".param code=8", ".include ../build/spice/ring_oscillator.spice"])
+def test_deck_with_a_line_twice_raises(line):
+    template = reference.DECK.read_text().replace(line + "\n", line + "\n" + line + "\n")
+    with pytest.raises(reference.DividerError, match="expected one .* found 2"):
+        reference.deck(reference.Point(), "ring_oscillator.spice", template)
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_code_outside_four_bits_raises(code):
     with pytest.raises(reference.DividerError, match="4-bit"):
-        reference.deck(reference.Point(code=16), "ring_oscillator.spice")
+        reference.deck(reference.Point(code=code), "ring_oscillator.spice")
 
 
 # one point on the schematic, which make test writes before the tests run

@@ -94,6 +94,12 @@ def test_missing_samples_fail(tmp_path):
         mc_report.report(tmp_path, 2)
 
 
+def test_extra_samples_fail(tmp_path):
+    make_runs(tmp_path, [(8, 20.0)] * 3, [even()] * 3)
+    with pytest.raises(mc_report.ReportError, match="search: 3 mismatch runs, expected 2"):
+        mc_report.report(tmp_path, 2)
+
+
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(mc_report.ReportError, match="no mismatch run of search"):
         mc_report.report(tmp_path, 2)
@@ -110,6 +116,13 @@ def test_search_without_a_code_fails(tmp_path):
     make_runs(tmp_path, [], [even()])
     write_run(tmp_path, "search", 1, ["freq_mhz = 2.0e+01"])
     with pytest.raises(mc_report.ReportError, match="0 values of code"):
+        mc_report.report(tmp_path, 1)
+
+
+def test_search_with_two_codes_fails(tmp_path):
+    make_runs(tmp_path, [], [even()])
+    write_run(tmp_path, "search", 1, ["code = 8.0", "code = 9.0", "freq_mhz = 2.0e+01"])
+    with pytest.raises(mc_report.ReportError, match="2 values of code"):
         mc_report.report(tmp_path, 1)
 
 

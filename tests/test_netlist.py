@@ -1,4 +1,6 @@
 import math
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -130,6 +132,10 @@ def test_plain_ring_reads(tmp_path):
     ("XM s1 s2 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 nf=2", "one finger"),
     (".include other.spice", "does not follow"),
     ("Xq s1 vss nokit_fet", "neither a subcircuit"),
+    ("C1 s1 vss 1e999", "cannot read the value"),
+    ("C1 s1 vss 1f 2f", "two nets and a plain value"),
+    ("Xq nokit_fet", "cannot read 'Xq nokit_fet'"),
+    ("XC s1 vss s1 s1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5", "xc has its channel on s1"),
 ])
 def test_garbled_or_unknown_lines_fail(tmp_path, line, message):
     with pytest.raises(netlist.NetlistError, match=message):
@@ -173,6 +179,17 @@ def test_unclosed_subcircuit_and_stray_continuation_fail(tmp_path):
         netlist.parse("+ W=1\n")
 
 
+@pytest.mark.parametrize("text, message", [
+    (TOP.format(body=RING_BODY) + TOP.format(body="C1 vdd vss 1f"),
+     "subcircuit ring_oscillator defined twice"),
+    (TOP.format(body=RING_BODY).replace(".ends ring_oscillator", ".ends other"),
+     "'.ends other' closes no open subcircuit"),
+])
+def test_garbled_subcircuit_blocks_fail(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.parse(text)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="cannot read"):
         netlist.read(tmp_path / "none.spice")
@@ -196,6 +213,95 @@ def test_kit_expression_with_unknown_parameter_fails():
         parameters["a"]
     assert netlist.evaluate("{2*c + agauss(1, 0.1, 3)}", netlist.Parameters({"c": "1.5"}, "x"),
                             "case") == pytest.approx(4.0)
+
+
+# limits
+
+@pytest.mark.parametrize("length, channel", [(0.1, 0.0), (0.2, 0.2 - 2 * 0.065995)])
+def test_gate_shorter_than_the_two_dlc_adds_nothing(tmp_path, length, channel):
+    line = f"XS s2 s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L={length}"
+    plain = nodes(TOP.format(body=RING_BODY), tmp_path)[0].gates
+    added = nodes(TOP.format(body=RING_BODY + "\n" + line), tmp_path)[0].gates - plain
+    cox_n = 3.9 * 8.8541878128e-12 / 1.16e-8 * 1e-12
+    assert added == pytest.approx(cox_n * 0.42 * channel, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("lines", ["Cself s1 s1 1f", "Cself s1 tap 1f\nRtap s1 tap 1"])
+def test_capacitor_with_both_ends_on_the_node_adds_nothing(tmp_path, lines):
+    plain = nodes(TOP.format(body=RING_BODY), tmp_path)
+    found = nodes(TOP.format(body=RING_BODY + "\n" + lines), tmp_path)
+    assert [n.total for n in found] == [n.total for n in plain]
+
+
+def chain(levels):
+    text = TOP.format(body=RING_BODY + "\nXlevel s1 level1")
+    for k in range(1, levels + 1):
+        inner = f"Xlevel node level{k + 1}" if k < levels else "Cbottom node 0 1f"
+        text += f".subckt level{k} node\n{inner}\n.ends level{k}\n"
+    return text
+
+
+def test_fifty_nested_subcircuits_read(tmp_path):
+    assert nodes(chain(50), tmp_path)[0].wiring == pytest.approx(1e-15, rel=1e-12, abs=0)
+
+
+def test_fifty_one_nested_subcircuits_fail(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="level51: subcircuits nest deeper than 50"):
+        nodes(chain(51), tmp_path)
+
+
+# kit copies
+
+KIT = model.kit_folder()
+# Two bins of each model keep the copy small, since the kit's models_fet.spice takes
+# seconds to read.
+BINS = {name: re.search(rf"^\.model {re.escape(name)} \w+\n(?:\+.*\n)*",
+                        (KIT / "continuous/models_fet.spice").read_text(), re.MULTILINE).group()
+        for name in ("nhv_model.1", "nhv_model.2", "phv_model.1", "phv_model.2")}
+
+
+def kit_copy(tmp_path, bins=BINS):
+    folder = tmp_path / "kit"
+    (folder / "continuous").mkdir(parents=True)
+    for part in ("sky130.lib.spice", "continuous/parameters_fet_tt.spice",
+                 "continuous/models_global.spice"):
+        shutil.copy(KIT / part, folder / part)
+    (folder / "continuous/models_fet.spice").write_text("\n".join(bins.values()))
+    return folder
+
+
+def test_kit_copy_reads_like_the_kit(tmp_path):
+    assert netlist.cards(kit_copy(tmp_path)) == CARDS
+
+
+@pytest.mark.parametrize("name, toxe", [("nhv_model.1", "1.17E-8"), ("nhv_model.2", "1.17E-8"),
+                                        ("nhv_model.2", "1.15E-8")])
+def test_toxe_that_differs_between_bins_fails(tmp_path, name, toxe):
+    bins = {**BINS, name: BINS[name].replace("toxe = 1.16E-8", f"toxe = {toxe}")}
+    with pytest.raises(netlist.NetlistError, match="toxe of nhv_model differs between bins"):
+        netlist.cards(kit_copy(tmp_path, bins))
+
+
+def test_toxe_within_the_tolerance_reads(tmp_path):
+    bins = {**BINS, "nhv_model.2": BINS["nhv_model.2"].replace("toxe = 1.16E-8",
+                                                               "toxe = 1.16000000001E-8")}
+    assert netlist.cards(kit_copy(tmp_path, bins))["nhv_model"].toxe == pytest.approx(
+        1.16e-8, rel=1e-9, abs=0)
+
+
+def permod_bins(permod):
+    # every bin of nhv_model, since one bin alone fails as differing from the others
+    return {name: text.replace("permod = 1", f"permod = {permod}") if name.startswith("nhv")
+            else text for name, text in BINS.items()}
+
+
+def test_permod_zero_reads(tmp_path):
+    assert netlist.cards(kit_copy(tmp_path, permod_bins(0)))["nhv_model"].permod == 0
+
+
+def test_permod_two_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="permod=2 of nhv_model"):
+        netlist.cards(kit_copy(tmp_path, permod_bins(2)))
 
 
 # the ring with extracted cells

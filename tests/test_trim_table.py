@@ -47,6 +47,22 @@ def test_corner_without_corner_id_fails():
         corners("no_id.toml")
 
 
+def test_negative_corner_id_fails(tmp_path):
+    config = tmp_path / "negative.toml"
+    config.write_text((CASES / "no_id.toml").read_text().replace(
+        'temp = 27\n', 'temp = 27\nparams = { corner_id = -1 }\n'))
+    with pytest.raises(trim_table.TableError, match="no corner_id that is a whole number"):
+        trim_table.declared_corners([config])
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    config = tmp_path / "loop.toml"
+    config.write_text((CASES / "oscillator.toml").read_text().replace(
+        'include = "', f'include = ["{config}", "', 1).replace('.toml"\n', '.toml"]\n', 1))
+    with pytest.raises(trim_table.TableError, match="includes itself"):
+        trim_table.declared_corners([config])
+
+
 def test_no_configuration_with_the_oscillator_fails():
     with pytest.raises(trim_table.TableError, match="no configuration holds"):
         corners("primitives.toml")
@@ -133,6 +149,7 @@ def test_table_of_codes_0_and_15_is_read(tmp_path):
     (None, "code = 1.650000e+01\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
     (None, "code = 1.600000e+01\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
     (None, "code = -1.000000e+00\nfreq_mhz = 2.0e+01\n", "not a 4-bit code"),
+    (None, "code = 7.5\nfreq_mhz = 2.0e+01\n", "code 7.5 is not a 4-bit code"),
     (".param corner_id=one\n", None, "corner_id 'one'"),
     (None, "code = twelve\nfreq_mhz = 2.0e+01\n", "cannot parse"),
     (None, "code = inf\nfreq_mhz = 2.0e+01\n", "not finite"),
