@@ -52,7 +52,7 @@ POINTS = ([Point(code) for code in CODES] + [Point(CENTRE, shorted=True)]
 
 def trim_levels(code, vdd):
     """Levels of trim0_n to trim3_n for code; a set bit pulls its input low."""
-    if not 0 <= code <= 15 or int(code) != code:
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
         raise BenchError(f"code must be a whole number from 0 to 15, not {code!r}")
     return [0.0 if code >> bit & 1 else vdd for bit in range(BITS)]
 

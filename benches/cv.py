@@ -89,7 +89,11 @@ def check_log(text, points=POINTS):
     temps = re.findall(r"Doing analysis at TEMP = (\S+)", text)
     if len(temps) != points:
         raise CvError(f"ngspice ran {len(temps)} analyses, expected {points}")
-    if any(abs(float(t) - 27.0) > 1e-6 for t in temps):
+    try:
+        off = [t for t in temps if not abs(float(t) - 27.0) <= 1e-6]
+    except ValueError:
+        raise CvError(f"cannot parse the analysis temperatures {sorted(set(temps))}") from None
+    if off:
         raise CvError(f"ngspice ran at TEMP = {sorted(set(temps))}, expected 27")
 
 

@@ -85,9 +85,12 @@ def parse(log, celsius):
         found = ANALYSIS.match(line)
         if found:
             try:
-                temperatures.append(float(found.group(1)))
+                temperature = float(found.group(1))
+                if not math.isfinite(temperature):
+                    raise ValueError
             except ValueError:
                 raise DividerError(f"cannot parse: {line!r}") from None
+            temperatures.append(temperature)
     if not temperatures:
         raise DividerError("ngspice ran no analysis")
     if any(abs(t - celsius) > 1e-6 for t in temperatures):

@@ -186,7 +186,7 @@ def parse(log):
             celsius, resistance = (float(v) for v in found.groups())
         except ValueError:
             raise LadderError(f"cannot parse: {line!r}") from None
-        if analysed is None or abs(analysed - celsius) > 1e-6:
+        if analysed is None or not abs(analysed - celsius) <= 1e-6:
             raise LadderError(f"result for {celsius:g} C follows an analysis at {analysed} C")
         if celsius in values:
             raise LadderError(f"two results for {celsius:g} C")

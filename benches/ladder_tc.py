@@ -60,7 +60,10 @@ def parse(log):
     for line in log.splitlines():
         found = ANALYSIS.match(line)
         if found:
-            analysed = float(found.group(1))
+            try:
+                analysed = float(found.group(1))
+            except ValueError:
+                sys.exit(f"cannot parse: {line!r}")
             continue
         if not line.startswith("ladder_tc"):
             continue
@@ -71,7 +74,7 @@ def parse(log):
             celsius, *resistances = (float(v) for v in found.groups())
         except ValueError:
             sys.exit(f"cannot parse: {line!r}")
-        if analysed is None or abs(analysed - celsius) > 1e-6:
+        if analysed is None or not abs(analysed - celsius) <= 1e-6:
             sys.exit(f"result for {celsius} C follows an analysis at {analysed} C")
         if celsius in values or any(not 0 < r < float("inf") for r in resistances):
             sys.exit(f"unexpected result: {line!r}")

@@ -118,16 +118,30 @@ def test_runs_without_mismatch_fail(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".param mismatch_factor=1\n", "", "found 0"),
+    (".param mismatch_factor=1\n", "", "mismatch_factor, found 0"),
     (".param mismatch_factor=1\n", ".param mismatch_factor=1\n.param mismatch_factor=2\n",
-     "found 2"),
+     "mismatch_factor, found 2"),
+    (".param MC_MM_SWITCH=1\n", "", "MC_MM_SWITCH, found 0"),
+    (".param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=1.0.0\n", "MC_MM_SWITCH, found 0"),
+    (".param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=1\n",
+     "MC_MM_SWITCH, found 2"),
 ])
-def test_header_needs_one_mismatch_factor(tmp_path, old, new, message):
+def test_header_needs_one_of_each_parameter(tmp_path, old, new, message):
     make(tmp_path, [even(), even()])
     header = tmp_path / "spec" / "bias" / "tt_temp_27.0_vdd_3.3_sample_1" / "header.spice"
     header.write_text(header.read_text().replace(old, new))
+    with pytest.raises(bank_study.StudyError, match=f"expected one .param {message}"):
+        bank_study.report(tmp_path, 2, DESIGN)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_header_needs_one_kit_include(tmp_path, count):
+    make(tmp_path, [even(), even()])
+    header = tmp_path / "spec" / "bias" / "tt_temp_27.0_vdd_3.3_sample_1" / "header.spice"
+    include = f".include {tmp_path / 'models_global.spice'}\n"
+    header.write_text(header.read_text().replace(include, include * count))
     with pytest.raises(bank_study.StudyError,
-                       match=f"expected one .param mismatch_factor, {message}"):
+                       match=f"includes {count} models_global.spice, expected one"):
         bank_study.report(tmp_path, 2, DESIGN)
 
 
@@ -180,6 +194,8 @@ def test_short_run_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("step_pct = ", "step_pct = x", "cannot parse"),
     ("nbias_code8_ua = 1.400000e+00", "nbias_code8_ua = 0", "not positive"),
+    (f"step_pct = {100 / UNITS:e}", "step_pct = inf", "not finite"),
+    ("nbias_code8_ua = 1.400000e+00", "nbias_code8_ua = inf", "not finite"),
     ("nbias_code8_ua = ", "nbias_code8_ua = 1.4\nnbias_code8_ua = ",
      "15 steps and 2 code-8 currents"),
 ])
@@ -207,3 +223,14 @@ def test_one_sample_fails(tmp_path):
 def test_command_line_fails_without_runs(tmp_path, capsys):
     assert bank_study.main([str(tmp_path), "--samples", "300"]) == 1
     assert "no mismatch run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), ("[bank\n", "at line 1")])
+def test_command_line_fails_on_a_bad_design(tmp_path, capsys, text, message):
+    make(tmp_path, [even(), even()])
+    design = tmp_path / "design.toml"
+    if text is not None:
+        design.write_text(text)
+    assert bank_study.main([str(tmp_path), "--samples", "2", "--design", str(design)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("bank_study: design: ") and message in error

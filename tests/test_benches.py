@@ -105,6 +105,8 @@ def test_ladder_log_is_read():
     (GOOD_LOG.replace("ladder_tc 27 50710 368580\n", ""), r"results missing for \[27\] C"),
     (GOOD_LOG.replace("TEMP = 125.000000", "TEMP = 27.000000"), "follows an analysis at 27.0 C"),
     (GOOD_LOG.replace("TEMP = 27.000000", "TEMP = 27.000010"), "follows an analysis at 27.00001 C"),
+    (GOOD_LOG.replace("TEMP = 27.000000", "TEMP = nan"), "follows an analysis at nan C"),
+    (GOOD_LOG.replace("TEMP = 27.000000", "TEMP = hot"), "cannot parse: 'Doing analysis"),
     (GOOD_LOG.replace("Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n", ""),
      "follows an analysis at None C"),
     (GOOD_LOG + "\nError: unknown subckt", "reported errors"),

@@ -47,9 +47,9 @@ def test_trim_levels_are_active_low():
     assert bias_core.trim_levels(8, 3.0) == [3.0, 3.0, 3.0, 0.0]
 
 
-@pytest.mark.parametrize("code", [-1, 16, 2.5])
-def test_codes_outside_the_range_fail(code):
-    with pytest.raises(bias_core.BenchError):
+@pytest.mark.parametrize("code", [-1, 16, 2.5, 8.0, "8", None, True])
+def test_code_that_is_not_a_whole_number_from_0_to_15_fails(code):
+    with pytest.raises(bias_core.BenchError, match="whole number from 0 to 15"):
         bias_core.trim_levels(code, 3.3)
 
 
@@ -112,10 +112,15 @@ def test_parse_reads_every_result():
     assert set(values["idd_off"]) == {0, 15}
 
 
-def test_missing_code_fails():
-    text = "\n".join(line for line in log_of(linear()).splitlines() if line != f"result nbias 7 {linear()[7]:e}")
-    with pytest.raises(bias_core.BenchError, match="nbias at codes"):
-        bias_core.parse(text)
+@pytest.mark.parametrize("line, message", [
+    (f"result nbias 7 {linear()[7]:e}", r"nbias at codes \[0, 1, 2, 3, 4, 5, 6, 8,"),
+    (f"result drop 8 {6e-3:e}", r"drop at codes \[\], expected \[8\]"),
+])
+def test_missing_result_fails(line, message):
+    lines = log_of(linear()).splitlines()
+    lines.remove(line)
+    with pytest.raises(bias_core.BenchError, match=message):
+        bias_core.parse("\n".join(lines) + "\n")
 
 
 def test_repeated_result_fails():
@@ -146,13 +151,14 @@ def test_not_finite_fails():
 
 
 def test_empty_log_fails():
-    with pytest.raises(bias_core.BenchError):
+    with pytest.raises(bias_core.BenchError, match=r"nbias at codes \[\], expected \[0, 1,"):
         bias_core.parse("Circuit: * bias core at dc\n")
 
 
-def test_current_not_positive_fails():
+@pytest.mark.parametrize("code, value", [(0, 0.0), (15, 0.0), (8, -0.06e-6)])
+def test_current_not_positive_fails(code, value):
     currents = linear()
-    currents[0] = 0.0
+    currents[code] = value
     with pytest.raises(bias_core.BenchError, match="not positive"):
         bias_core.parse(log_of(currents))
 
@@ -190,39 +196,52 @@ def test_missing_or_not_positive_hand_value_fails(hand):
         bias_core.figures(bias_core.parse(log_of(linear())), hand)
 
 
-@pytest.mark.parametrize("unset", ["SIGNOFF_HEADER", "SIGNOFF_VDD"])
-def test_missing_environment_fails(monkeypatch, tmp_path, capsys, unset):
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
-        monkeypatch.setenv(name, str(value))
-    (tmp_path / "h").write_text("")
-    (tmp_path / "n").write_text("")
-    monkeypatch.delenv(unset)
+def signoff_environment(monkeypatch, folder, **changes):
+    """Sets the signoff environment over empty header and netlist files; None unsets a name."""
+    (folder / "h").write_text("")
+    (folder / "n").write_text("")
+    values = {"SIGNOFF_HEADER": folder / "h", "SIGNOFF_NETLIST": folder / "n",
+              "SIGNOFF_DIR": folder, "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", **changes}
+    for name, value in values.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, str(value))
+
+
+@pytest.mark.parametrize("unset, value", [
+    ("SIGNOFF_HEADER", None), ("SIGNOFF_NETLIST", None), ("SIGNOFF_DIR", None),
+    ("SIGNOFF_VDD", None), ("SIGNOFF_TEMP", None), ("SIGNOFF_HEADER", ""),
+])
+def test_missing_environment_fails(monkeypatch, tmp_path, capsys, unset, value):
+    signoff_environment(monkeypatch, tmp_path, **{unset: value})
     assert bias_core.main([]) == 1
-    assert f"{unset}" in capsys.readouterr().err
+    assert f"bias_core: {unset} not set; run through signoff" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
 def test_missing_file_fails(monkeypatch, tmp_path, capsys, missing):
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "3.3"), ("SIGNOFF_TEMP", "27")):
-        monkeypatch.setenv(name, str(value))
-    (tmp_path / "h").write_text("")
-    (tmp_path / "n").write_text("")
+    signoff_environment(monkeypatch, tmp_path)
     path = Path(os.environ[missing])
     path.unlink()
     assert bias_core.main([]) == 1
     assert f"{path}: no such file" in capsys.readouterr().err
 
 
-def test_garbled_supply_fails(monkeypatch, tmp_path, capsys):
-    for name, value in (("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
-                        ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "3,3"), ("SIGNOFF_TEMP", "27")):
-        monkeypatch.setenv(name, str(value))
-    (tmp_path / "h").write_text("")
-    (tmp_path / "n").write_text("")
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "3,3"), ("SIGNOFF_TEMP", "27C")])
+def test_garbled_supply_or_temperature_fails(monkeypatch, tmp_path, capsys, name, value):
+    signoff_environment(monkeypatch, tmp_path, **{name: value})
     assert bias_core.main([]) == 1
-    assert "must be numbers" in capsys.readouterr().err
+    assert "SIGNOFF_VDD and SIGNOFF_TEMP must be numbers" in capsys.readouterr().err
+
+
+def test_missing_design_fails(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    design = tmp_path / "design.toml"
+    assert bias_core.main(["--design", str(design)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("bias_core: design: ")
+    assert f"No such file or directory: '{design}'" in error
 
 
 def typical_header(folder, celsius=27):

@@ -68,6 +68,10 @@ def test_log_with_ngspice_error_fails():
         cv.check_log(log + "Error: no such vector c_vdd\n")
     with pytest.raises(cv.CvError, match="expected 27"):
         cv.check_log(log.replace("TEMP = 27.0", "TEMP = 85.0", 1))
+    with pytest.raises(cv.CvError, match="expected 27"):
+        cv.check_log(log.replace("TEMP = 27.000000", "TEMP = nan", 1))
+    with pytest.raises(cv.CvError, match="cannot parse the analysis temperatures"):
+        cv.check_log(log.replace("TEMP = 27.000000", "TEMP = warm", 1))
     cv.check_log(log)
 
 

@@ -70,10 +70,15 @@ def test_value_printed_twice_raises():
         reference.parse(log(VALUES + "ring_mhz = 3.96499111e+01\n"), 27.0)
 
 
-@pytest.mark.parametrize("line", ["clk_mhz = 0.00000000e+00", "clk_mhz = -1.98260414e+01"])
-def test_frequency_that_is_not_positive_raises(line):
-    with pytest.raises(reference.DividerError):
-        reference.parse(log(VALUES.replace("clk_mhz = 1.98260414e+01", line)), 27.0)
+@pytest.mark.parametrize("line,message", [
+    ("clk_mhz = 0.00000000e+00", "clk_mhz is 0.0"),
+    ("clk_mhz = -1.98260414e+01", "clk_mhz is -19.8260414"),
+    ("agreement_pct = -3.22173172e-04", "agreement_pct is -0.000322173172")])
+def test_value_below_its_range_raises(line, message):
+    name = line.split()[0]
+    text = "".join((line if old.split()[0] == name else old) + "\n" for old in VALUES.splitlines())
+    with pytest.raises(reference.DividerError, match=message):
+        reference.parse(log(text), 27.0)
 
 
 def test_zero_agreement_parses():
@@ -100,6 +105,26 @@ def test_analyses_at_two_temperatures_raise(first, second):
     analysis = "Doing analysis at TEMP = {:.6f} and TNOM = 27.000000\n"
     text = log().replace(analysis.format(27), analysis.format(first) + analysis.format(second))
     with pytest.raises(reference.DividerError, match="TEMP"):
+        reference.parse(text, 27.0)
+
+
+@pytest.mark.parametrize("temperature", ["27.000010", "26.999990"])
+def test_analysis_just_off_the_temperature_raises(temperature):
+    text = log().replace("TEMP = 27.000000", f"TEMP = {temperature}")
+    message = f"TEMP = \\[{float(temperature)}\\], expected 27"
+    with pytest.raises(reference.DividerError, match=message):
+        reference.parse(text, 27.0)
+
+
+@pytest.mark.parametrize("temperatures", [
+    ["abc"], ["27.000000", "abc"], ["27.000000", "27.0.0"],
+    ["27.000000", "nan"],
+])
+def test_garbled_analysis_raises(temperatures):
+    analysis = "Doing analysis at TEMP = {} and TNOM = 27.000000\n"
+    text = log().replace(analysis.format("27.000000"),
+                         "".join(analysis.format(temperature) for temperature in temperatures))
+    with pytest.raises(reference.DividerError, match="cannot parse: 'Doing analysis at TEMP"):
         reference.parse(text, 27.0)
 
 
@@ -186,17 +211,24 @@ def test_deck_sets_the_point_and_includes_the_netlist_by_path(tmp_path):
     assert "set num_threads=1" in lines
 
 
-@pytest.mark.parametrize("line", [".param code=8", ".include ../build/spice/ring_oscillator.spice"])
-def test_deck_without_a_line_to_set_raises(line):
+TEMPLATE_LINES = [
+    (".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt", "corner \\.lib"),
+    (".include ../build/spice/ring_oscillator.spice", "netlist \\.include"),
+    (".param vdd=3.3", "\\.param vdd"), (".param celsius=27", "\\.param celsius"),
+    (".param code=8", "\\.param code")]
+
+
+@pytest.mark.parametrize("line,what", TEMPLATE_LINES)
+def test_deck_without_a_line_to_set_raises(line, what):
     template = reference.DECK.read_text().replace(line + "\n", "")
-    with pytest.raises(reference.DividerError, match="expected one"):
+    with pytest.raises(reference.DividerError, match=f"expected one {what} line, found 0"):
         reference.deck(reference.Point(), "ring_oscillator.spice", template)
 
 
-@pytest.mark.parametrize("line", [".param code=8", ".include ../build/spice/ring_oscillator.spice"])
-def test_deck_with_a_line_twice_raises(line):
+@pytest.mark.parametrize("line,what", TEMPLATE_LINES)
+def test_deck_with_a_line_twice_raises(line, what):
     template = reference.DECK.read_text().replace(line + "\n", line + "\n" + line + "\n")
-    with pytest.raises(reference.DividerError, match="expected one .* found 2"):
+    with pytest.raises(reference.DividerError, match=f"expected one {what} line, found 2"):
         reference.deck(reference.Point(), "ring_oscillator.spice", template)
 
 

@@ -254,6 +254,8 @@ def test_log_is_read():
     GOOD_LOG.replace("1.0651E+06", "0"),
     GOOD_LOG.replace("ladder_r 27 1.00426E+06\n", ""),
     GOOD_LOG.replace("TEMP = 125.000000", "TEMP = 27.000000"),
+    GOOD_LOG.replace("TEMP = 125.000000", "TEMP = nan"),
+    GOOD_LOG.replace("TEMP = 125.000000", "TEMP = hot"),
     GOOD_LOG.replace("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", ""),
     GOOD_LOG + "\nladder_r 125 1.0651E+06",
     GOOD_LOG + "\nDoing analysis at TEMP = 85.000000 and TNOM = 27.000000\nladder_r 85 1.04E+06",

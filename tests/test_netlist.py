@@ -184,10 +184,23 @@ def test_unclosed_subcircuit_and_stray_continuation_fail(tmp_path):
      "subcircuit ring_oscillator defined twice"),
     (TOP.format(body=RING_BODY).replace(".ends ring_oscillator", ".ends other"),
      "'.ends other' closes no open subcircuit"),
+    (TOP.format(body=RING_BODY) + ".ends\n", "'.ends' closes no open subcircuit"),
+    (TOP.format(body=RING_BODY).replace(".subckt ring_oscillator vdd vss", ".subckt"),
+     "cannot read '.subckt'"),
 ])
 def test_garbled_subcircuit_blocks_fail(text, message):
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.parse(text)
+
+
+# ngspice 45 reads on past .end, even inside a subcircuit, so the reader does too.
+@pytest.mark.parametrize("text", [
+    TOP.format(body=RING_BODY + "\n.end\nCafter s1 vss 1f"),
+    TOP.format(body=RING_BODY + "\nXafter s1 after")
+    + ".end\n.subckt after node\nCafter node 0 1f\n.ends after\n",
+])
+def test_lines_after_end_are_read(tmp_path, text):
+    assert nodes(text, tmp_path)[0].wiring == pytest.approx(1e-15, rel=1e-12, abs=0)
 
 
 def test_missing_file_fails(tmp_path):
@@ -224,6 +237,23 @@ def test_gate_shorter_than_the_two_dlc_adds_nothing(tmp_path, length, channel):
     added = nodes(TOP.format(body=RING_BODY + "\n" + line), tmp_path)[0].gates - plain
     cox_n = 3.9 * 8.8541878128e-12 / 1.16e-8 * 1e-12
     assert added == pytest.approx(cox_n * 0.42 * channel, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("drain, source, body, plate, channel", [
+    ("vss", "vss", "vss", 0.92 * 1.5, 0.0),
+    ("vdd", "vss", "vss", 0.0, 1.5 - 2 * 0.065995),
+    ("vss", "vdd", "vss", 0.0, 1.5 - 2 * 0.065995),
+    ("vss", "vss", "vdd", 0.0, 1.5 - 2 * 0.065995),
+])
+def test_nfet_with_its_channel_off_the_node_is_a_mos_capacitor(tmp_path, drain, source, body,
+                                                               plate, channel):
+    line = f"XC {drain} s1 {source} {body} sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=1.5 m=2"
+    plain = nodes(TOP.format(body=RING_BODY), tmp_path)[0]
+    found = nodes(TOP.format(body=RING_BODY + "\n" + line), tmp_path)[0]
+    cox_n = 3.9 * 8.8541878128e-12 / 1.16e-8 * 1e-12
+    assert found.mos_capacitor == pytest.approx(cox_n * 0.84 * plate * 2, rel=1e-9, abs=0)
+    assert found.gates - plain.gates == pytest.approx(cox_n * 0.84 * channel * 2, rel=1e-9,
+                                                      abs=0)
 
 
 @pytest.mark.parametrize("lines", ["Cself s1 s1 1f", "Cself s1 tap 1f\nRtap s1 tap 1"])
@@ -272,6 +302,23 @@ def kit_copy(tmp_path, bins=BINS):
 
 def test_kit_copy_reads_like_the_kit(tmp_path):
     assert netlist.cards(kit_copy(tmp_path)) == CARDS
+
+
+@pytest.mark.parametrize("bins, message", [
+    ({name: text for name, text in BINS.items() if name.startswith("phv")},
+     "no model nhv_model"),
+    ({name: text for name, text in BINS.items() if name.startswith("nhv")},
+     "no model phv_model"),
+    ({**BINS, "nhv_model.1": BINS["nhv_model.1"] + "+ cjd = 8.31E-4\n"},
+     "nhv_model.1 gives cjd, and the reader takes the drain's junction"),
+    ({**BINS, "phv_model.2": BINS["phv_model.2"] + "+ pbswgd = 0.5\n"},
+     "phv_model.2 gives pbswgd, and the reader takes the drain's junction"),
+    ({**BINS, "nhv_model.2": BINS["nhv_model.2"].replace(" dlc = 6.5995E-8", "")},
+     "nhv_model.2 has no dlc"),
+])
+def test_garbled_kit_bins_fail(tmp_path, bins, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.cards(kit_copy(tmp_path, bins))
 
 
 @pytest.mark.parametrize("name, toxe", [("nhv_model.1", "1.17E-8"), ("nhv_model.2", "1.17E-8"),

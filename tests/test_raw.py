@@ -65,6 +65,10 @@ def test_missing_vector_is_named(tmp_path):
     (b"\t1\tv(clk)\tvoltage\n", b"\t1\tv(clk)\n", "cannot parse variable line '1 v\\(clk\\)'"),
     (b"Binary:\n", b"Values:\n", "found 'Values:' \\(only binary raw files are read\\)"),
     (b"Flags: real", b"Flags: complex", "only real plots are read, this one is complex"),
+    (b"Flags: real", b"Flags:", "only real plots are read, this one is $"),
+    (b"No. Points: 3", b"No. Points:", "lacks its variable or point count"),
+    (b"No. Variables: 2", b"No. Variables: 1", r"expected Binary:, found '1\\tv\(clk\)\\tvoltage'"),
+    (b"No. Variables: 2", b"No. Variables: 3", "cannot parse variable line 'Binary:'"),
 ])
 def test_garbled_header_fails(tmp_path, old, new, message):
     path = write(tmp_path, plot_bytes().replace(old, new, 1))
@@ -91,9 +95,10 @@ def test_cut_data_fails(tmp_path):
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
-def test_value_that_is_not_finite_fails(tmp_path, value):
-    path = write(tmp_path, plot_bytes(clock=[0.0, value, 3.3]))
-    with pytest.raises(raw.RawError, match="vector v\\(clk\\) holds a value that is not finite"):
+@pytest.mark.parametrize("column, vector", [("times", "time"), ("clock", "v\\(clk\\)")])
+def test_value_that_is_not_finite_fails(tmp_path, column, vector, value):
+    path = write(tmp_path, plot_bytes(**{column: [0.0, value, 3.3]}))
+    with pytest.raises(raw.RawError, match=f"vector {vector} holds a value that is not finite"):
         raw.read(path)
 
 

@@ -180,6 +180,12 @@ def test_pin_within_the_tolerance_passes(voltage):
     assert judged({"high": [3.3, voltage, 3.3, 3.3]}) == []
 
 
+# 0.05 V is the tolerance itself, which a low pin may reach
+@pytest.mark.parametrize("voltage", [0.04, -0.04, 0.05, -0.05])
+def test_low_pin_within_the_tolerance_passes(voltage):
+    assert judged({"low": [0.0, voltage, 0.0, 0.0]}) == []
+
+
 def test_expected_codes_are_the_register_reset_and_the_deck_phases():
     assert trim_cosim.EXPECTED["reset"] == trim_cosim.EXPECTED["reset_again"] == 0b1000
     assert "4'b1000" in trim_cosim.SOURCE.read_text()
