@@ -196,11 +196,12 @@ def test_garbled_raw_header_fails(tmp_path):
         crossings.count_errors(folder)
 
 
-def test_raw_without_the_clock_fails(tmp_path):
+@pytest.mark.parametrize("name", ["clk", "vdd"])
+def test_raw_without_the_clock_or_the_supply_fails(tmp_path, name):
     folder = good_folder(tmp_path)
     data = (folder / crossings.WAVES).read_bytes()
-    (folder / crossings.WAVES).write_bytes(data.replace(b"v(clk)", b"v(clx)"))
-    with pytest.raises(crossings.CountError, match="no vector v\\(clk\\)"):
+    (folder / crossings.WAVES).write_bytes(data.replace(f"v({name})".encode(), b"v(other)"))
+    with pytest.raises(crossings.CountError, match=f"no vector v\\({name}\\)"):
         crossings.count_errors(folder)
 
 
@@ -275,14 +276,6 @@ def test_threshold_is_half_the_plots_supply(tmp_path, supply):
     folder = run_folder(tmp_path, [plot_bytes(*clock(rises, falls, stop), supply=supply)],
                         [(1, *measured(rises, 2, 6))])
     assert crossings.count_errors(folder)[0] < 1e-3
-
-
-def test_raw_without_the_supply_fails(tmp_path):
-    folder = good_folder(tmp_path)
-    data = (folder / crossings.WAVES).read_bytes()
-    (folder / crossings.WAVES).write_bytes(data.replace(b"v(vdd)", b"v(vdx)"))
-    with pytest.raises(crossings.CountError, match="no vector v\\(vdd\\)"):
-        crossings.count_errors(folder)
 
 
 @pytest.mark.parametrize("count", [0, 1])
