@@ -61,7 +61,9 @@ def _header(data, start):
     mark = data[position:end].decode("ascii", errors="replace").strip()
     if mark != "Binary:":
         raise RawError(f"expected Binary:, found {mark!r} (only binary raw files are read)")
-    flags = fields.get("flags", "real").lower().split()
+    if "flags" not in fields:
+        raise RawError("a plot header lacks its Flags line")
+    flags = fields["flags"].lower().split()
     if "real" not in flags:
         raise RawError(f"only real plots are read, this one is {' '.join(flags)}")
     return fields.get("plotname", ""), names, points, end + 1

@@ -123,9 +123,11 @@ def test_missing_result_fails(line, message):
         bias_core.parse("\n".join(lines) + "\n")
 
 
-def test_repeated_result_fails():
+@pytest.mark.parametrize("line", ["result drop 8 1e-3", "result nbias_shorted 8 1e-6",
+                                  "result idd_off 15 1e-10", "result nbias 4 1e-6"])
+def test_repeated_result_fails(line):
     with pytest.raises(bias_core.BenchError, match="two values"):
-        bias_core.parse(log_of(linear(), extra=["result drop 8 1e-3"]))
+        bias_core.parse(log_of(linear(), extra=[line]))
 
 
 def test_garbled_result_fails():
@@ -155,7 +157,7 @@ def test_empty_log_fails():
         bias_core.parse("Circuit: * bias core at dc\n")
 
 
-@pytest.mark.parametrize("code, value", [(0, 0.0), (15, 0.0), (8, -0.06e-6)])
+@pytest.mark.parametrize("code, value", [(0, 0.0), (4, 0.0), (15, 0.0), (8, -0.06e-6)])
 def test_current_not_positive_fails(code, value):
     currents = linear()
     currents[code] = value

@@ -185,6 +185,7 @@ def test_unclosed_subcircuit_and_stray_continuation_fail(tmp_path):
     (TOP.format(body=RING_BODY).replace(".ends ring_oscillator", ".ends other"),
      "'.ends other' closes no open subcircuit"),
     (TOP.format(body=RING_BODY) + ".ends\n", "'.ends' closes no open subcircuit"),
+    (TOP.format(body=RING_BODY) + ".ends other\n", "'.ends other' closes no open subcircuit"),
     (TOP.format(body=RING_BODY).replace(".subckt ring_oscillator vdd vss", ".subckt"),
      "cannot read '.subckt'"),
 ])
@@ -256,6 +257,14 @@ def test_nfet_with_its_channel_off_the_node_is_a_mos_capacitor(tmp_path, drain, 
                                                       abs=0)
 
 
+@pytest.mark.parametrize("count", ["m=6", "mult=6", "mult=2 m=3", "m=3 mult=2"])
+def test_mult_and_m_multiply(tmp_path, count):
+    line = "XC vss s1 vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=1.5"
+    one = nodes(TOP.format(body=RING_BODY + "\n" + line), tmp_path)[0].mos_capacitor
+    found = nodes(TOP.format(body=RING_BODY + f"\n{line} {count}"), tmp_path)[0].mos_capacitor
+    assert found == pytest.approx(6 * one, rel=1e-12, abs=0) and one > 0
+
+
 @pytest.mark.parametrize("lines", ["Cself s1 s1 1f", "Cself s1 tap 1f\nRtap s1 tap 1"])
 def test_capacitor_with_both_ends_on_the_node_adds_nothing(tmp_path, lines):
     plain = nodes(TOP.format(body=RING_BODY), tmp_path)
@@ -315,6 +324,11 @@ def test_kit_copy_reads_like_the_kit(tmp_path):
      "phv_model.2 gives pbswgd, and the reader takes the drain's junction"),
     ({**BINS, "nhv_model.2": BINS["nhv_model.2"].replace(" dlc = 6.5995E-8", "")},
      "nhv_model.2 has no dlc"),
+    ({**BINS, "nhv_model.2": BINS["nhv_model.2"].replace(" dlc = 6.5995E-8", " dlc = {1/0}")},
+     "cannot evaluate nhv_model.2 dlc"),
+    ({**BINS, "nhv_model.2": BINS["nhv_model.2"].replace(" dlc = 6.5995E-8",
+                                                         " dlc = {nokit_dlc}")},
+     "no parameter nokit_dlc"),
 ])
 def test_garbled_kit_bins_fail(tmp_path, bins, message):
     with pytest.raises(netlist.NetlistError, match=message):

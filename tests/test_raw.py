@@ -66,6 +66,8 @@ def test_missing_vector_is_named(tmp_path):
     (b"Binary:\n", b"Values:\n", "found 'Values:' \\(only binary raw files are read\\)"),
     (b"Flags: real", b"Flags: complex", "only real plots are read, this one is complex"),
     (b"Flags: real", b"Flags:", "only real plots are read, this one is $"),
+    (b"Flags: real\n", b"", "lacks its Flags line"),
+    (b"No. Variables: 2", b"No. Variables:", "lacks its variable or point count"),
     (b"No. Points: 3", b"No. Points:", "lacks its variable or point count"),
     (b"No. Variables: 2", b"No. Variables: 1", r"expected Binary:, found '1\\tv\(clk\)\\tvoltage'"),
     (b"No. Variables: 2", b"No. Variables: 3", "cannot parse variable line 'Binary:'"),
