@@ -81,8 +81,10 @@ def parse(log):
         values[celsius] = dict(zip(DEVICES, resistances))
         analysed = None
     missing = [t for t in TEMPERATURES if t not in values]
-    if missing or len(values) != len(TEMPERATURES):
-        sys.exit(f"results missing for {missing} C")
+    extra = sorted(t for t in values if t not in TEMPERATURES)
+    if missing or extra:
+        sys.exit(f"results missing for {missing} C" if missing else
+                 f"results for unexpected temperatures {extra} C")
     return values
 
 

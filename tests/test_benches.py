@@ -117,7 +117,7 @@ def test_ladder_log_is_read():
     (GOOD_LOG + "\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000"
      "\nladder_tc 27 50710 368580", "unexpected result"),
     (GOOD_LOG + "\nDoing analysis at TEMP = 85.000000 and TNOM = 27.000000"
-     "\nladder_tc 85 52500 368550", r"results missing for \[\] C"),
+     "\nladder_tc 85 52500 368550", r"results for unexpected temperatures \[85.0\] C"),
     ("", r"results missing for \[-40, 27, 125\] C"),
 ])
 def test_ladder_log_that_is_garbled_or_short_fails(log, message):
