@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all layouts schematic cosim trim-table signoff test mc sample cv model gate divider clean
+.PHONY: all layouts schematic cosim trim-table signoff test mc sample cv model gate divider divider-charge clean
 
 all: signoff
 
@@ -51,7 +51,7 @@ signoff: layouts trim-table
 	signoff run signoff/bias_core.toml
 	signoff run signoff/oscillator.toml
 
-test: layouts schematic cosim
+test: layouts schematic cosim divider-charge
 	$(PYTHON) -m pytest -q tests
 
 # mismatch samples of the search and trim benches at tt, 27 C and 3.3 V, outside CI
@@ -95,6 +95,20 @@ model: layouts schematic
 
 divider: schematic
 	$(PYTHON) benches/divider_reference.py
+
+# the flip-flop bench's charge at tt, 27 C and 3.3 V beside a sum of C.V.f over the nets
+# of the extracted cell
+DIVIDER_CHARGE := build/divider_charge
+
+divider-charge: build/mag/.done
+	rm -rf $(DIVIDER_CHARGE)
+	mkdir -p $(DIVIDER_CHARGE)
+	signoff extract signoff/primitives.toml flip_flop inverter_buffer --to $(DIVIDER_CHARGE)/extracted \
+		> $(DIVIDER_CHARGE)/extract.txt || { cat $(DIVIDER_CHARGE)/extract.txt; exit 1; }
+	signoff sim signoff/primitives.toml flip_flop --corner tt --at temp=27 --at vdd=3.3 \
+		--out $(DIVIDER_CHARGE)/sim > $(DIVIDER_CHARGE)/sim.txt || { cat $(DIVIDER_CHARGE)/sim.txt; exit 1; }
+	$(PYTHON) benches/divider_charge.py $(DIVIDER_CHARGE)/extracted \
+		$(DIVIDER_CHARGE)/sim/spec/flip_flop/tt_*/run.log
 
 # centre code at the two extremes, then codes 0 and 15 at every corner, on the schematic
 GATE_POINTS := ff:--at:vdd=3.6:--at:temp=125:--at:code=8 ss:--at:vdd=3.0:--at:temp=-40:--at:code=8 \

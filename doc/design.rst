@@ -103,8 +103,12 @@ The flip-flop is a transmission-gate master-slave D flip-flop (the thesis,
 section 4.2). Each latch is a NOR with ``clear``, a feedback inverter and a
 transmission gate, and a local inverter makes the complementary clock. The
 master is transparent while ``clk`` is low, and ``clear`` forces q low and qb
-high whatever the clock does. Its 22 devices sit in two strips per row, ordered
-so that neighbouring devices share their diffusion.
+high whatever the clock does. Its 22 devices sit in three strips per row, the
+master, the clock inverter and the slave from left to right, with each NMOS
+gate below its PMOS partner and neighbouring devices sharing their diffusion.
+The four transmission gates stand beside the clock inverter, so that ``clk``
+and its inverse, which switch at the ring's rate, stay short (see Flip-flop
+bench).
 
 The current mirror is one strip of unit fingers with a dummy at each end, all
 on the rail. The first entry of the ratio list is the diode-connected input
@@ -133,6 +137,14 @@ output grows the HVI marker 0.185 µm past thick-oxide diffusion and closes
 gaps under 0.69 µm. Where a PTAP ring's HVI merged with the core's on one side
 and not on the next, the corner left a sliver that KLayout's hvi.2a flagged,
 so the ring is then moved out to clear the core's HVI by hvi.5 on every side.
+
+A core's vss (vdd in an NTAP ring) is tied to the ring by a run of its port's
+layer from the ring's side to the port's track, at the track's height. The
+generator refuses a core in which that run would cross another shape of the
+layer or come closer to it than met1.2 or met2.2, since the run would join
+that net to the ring. An order of the flip-flop tried while redrawing it put
+``master_back`` on the vss track's level, nearer the ring, and LVS found the
+two joined before the check was added. So the flip-flop's vss comes first.
 
 Stand-alone instances
 ---------------------

@@ -15,22 +15,28 @@ RANGES = {"wn": FINGER, "wp": FINGER, "length": LENGTH}
 OPTIONS = {}
 DIRECTIONS = {"d": "input", "clk": "input", "clear": "input", "q": "output", "qb": "output"}
 
-# strips as (nodes, gate nets), each a diffusion shared by its neighbours
+# Strips as (nodes, gate nets), each a diffusion shared by its neighbours. The master, the
+# clock inverter and the slave stand left to right, each NMOS gate below its PMOS partner,
+# with the four transmission gates beside the clock inverter so that clk and clkb, which
+# switch at the ring's rate, stay short. vss comes first because the guard ring ties it
+# from the left.
 NMOS = [
-    (["clkb", "vss", "master", "vss", "master_back", "master_in", "d"],
-     ["clk", "master_in", "clear", "master", "clk", "clkb"]),
+    (["vss", "master", "vss", "master_back", "master_in", "d"],
+     ["master_in", "clear", "master", "clk", "clkb"]),
+    (["clkb", "vss"], ["clk"]),
     (["master", "slave_in", "qb", "vss", "q", "vss"],
-     ["clk", "clkb", "q", "slave_in", "clear"]),
+     ["clk", "clkb", "q", "clear", "slave_in"]),
 ]
 PMOS = [
-    (["clkb", "vdd", "master_series", "master", "slave_in", "qb", "vdd", "slave_series", "q"],
-     ["clk", "clear", "master_in", "clkb", "clk", "q", "clear", "slave_in"]),
-    (["vdd", "master_back", "master_in", "d"],
-     ["master", "clkb", "clk"]),
+    (["master", "master_series", "vdd", "master_back", "master_in", "d"],
+     ["master_in", "clear", "master", "clkb", "clk"]),
+    (["clkb", "vdd"], ["clk"]),
+    (["master", "slave_in", "qb", "vdd", "slave_series", "q"],
+     ["clkb", "clk", "q", "clear", "slave_in"]),
 ]
 
 
-def core(name, wn=0.42, wp=0.84, length=0.5):
+def core(name, wn=0.42, wp=0.42, length=0.5):
     """The flip-flop without a guard ring; the n-well has its own tap."""
     check_finger(wn, "flip-flop NMOS")
     check_finger(wp, "flip-flop PMOS")

@@ -81,9 +81,32 @@ def draw(layout, kind, inner, dnw=False, wells=None):
 
 
 
-def _tie(layout, b, ring_metal_x, layer):
-    """Run a core port's own layer sideways onto a ring side's metal1, with a via1 from metal2."""
+SPACING = {"metal1": rule("met1.2"), "metal2": rule("met2.2")}
+
+
+def _overlap(a, b):
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def _touch(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def _tie(layout, core_layout, net, b, ring_metal_x, layer):
+    """Run a core port's own layer sideways onto a ring side's metal1, with a via1 from metal2.
+
+    The run crosses the core at the port's height, so any other shape of that layer beside
+    the port's track would be shorted to the ring. Such a core is refused before the run is
+    drawn.
+    """
     x0, x1 = (ring_metal_x[0], b.x1) if ring_metal_x[0] < b.x0 else (b.x0, ring_metal_x[1])
+    clearance = Box(x0, b.y0, x1, b.y1).grow(SPACING[layer])
+    for other in core_layout.shapes_of(layer):
+        if _overlap(other, clearance) and not _touch(other, b):
+            raise ValueError(f"{core_layout.name}: the {net} tie to the ring runs on {layer} at "
+                             f"y {b.y0:g} to {b.y1:g} um and would cross the {layer} at "
+                             f"x {other.x0:g} to {other.x1:g} um; the {net} track must be the "
+                             "first on its level from the ring's side")
     layout.rect(layer, x0, b.y0, x1, b.y1)
     if layer == "metal2":
         yc = snap((b.y0 + b.y1) / 2)
@@ -139,12 +162,13 @@ def enclose(name, core_layout, core_subckt, kind="ptap", dnw=False):
     ports = list(core_subckt.ports)
     for p in core_layout.ports:
         if p.name == ring_net:
-            _tie(layout, p.box, left, p.layer)
+            _tie(layout, core_layout, p.name, p.box, left, p.layer)
         if dnw_metal is not None and p.name == "vdd":
             if p.layer != "metal2":
                 raise ValueError(f"{name}: the deep n-well ring ties vdd across the p-well ring "
                                  f"on metal2, and this core's vdd is on {p.layer}")
-            _tie(layout, p.box, (snap(dnw_metal.x1 - METAL), dnw_metal.x1), p.layer)
+            _tie(layout, core_layout, p.name, p.box, (snap(dnw_metal.x1 - METAL), dnw_metal.x1),
+                 p.layer)
         layout.port(p.name, p.layer, p.box, p.use, p.direction)
     if ring_net not in ports:
         layout.port(ring_net, "metal1", ring.metal, use="ground" if ring_net == "vss" else "power")

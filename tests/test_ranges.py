@@ -13,7 +13,9 @@ from primitives import (build, current_mirror, flip_flop, guard_ring, inverter, 
                         mos_capacitor, resistor_ladder, sample, source_pair,
                         starved_inverter, trim_bank)
 from primitives.mos import MERGE, SizeError, check_sizes, groups  # noqa: E402
-from primitives.rows import RoutingError  # noqa: E402
+from primitives.magic import Box, Layout  # noqa: E402
+from primitives.mos import MosRow  # noqa: E402
+from primitives.rows import Row, RoutingError, draw, label_ports, subcircuit  # noqa: E402
 
 INSTANCES = tomllib.loads((ROOT / "primitives" / "instances.toml").read_text())
 MODULES = {module.__name__.rsplit(".", 1)[1]: module for module in build.GENERATORS}
@@ -205,6 +207,50 @@ def test_rings_that_join_the_wells_to_vdd_refuse_a_well_on_vss(ring, deep_nwell)
     with pytest.raises(ValueError, match="n-well is on vss"):
         guard_ring.enclose("cap", layout, subckt, ring, deep_nwell)
     guard_ring.enclose("cap", layout, subckt, "ptap", False)
+
+
+# vss tie from the ring across the core
+
+def _tied_core(other):
+    """A core with a vss track on metal2 at x 2.0 to 3.0 um and one other metal2 box."""
+    core = Layout("tie")
+    core.port("vss", "metal2", Box(2.0, 0.0, 3.0, 0.3), use="ground")
+    core.paint("metal2", other)
+    return core
+
+
+@pytest.mark.parametrize("y0", [0.44, 0.45])
+def test_tie_passes_metal2_at_the_spacing_rule(y0):
+    core = _tied_core(Box(0.5, y0, 1.0, 0.8))
+    guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (-1.0, -0.77), "metal2")
+
+
+@pytest.mark.parametrize("other", [Box(0.5, 0.435, 1.0, 0.8), Box(0.5, -0.5, 1.0, -0.135),
+                                   Box(0.5, 0.0, 1.0, 0.3), Box(-0.5, 0.1, -0.2, 0.2)])
+def test_tie_refuses_metal2_just_inside_the_spacing_rule(other):
+    core = _tied_core(other)
+    with pytest.raises(ValueError, match="vss tie to the ring runs on metal2 .* would cross"):
+        guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (-1.0, -0.77), "metal2")
+
+
+def test_tie_from_the_right_side_checks_its_own_run():
+    core = _tied_core(Box(3.5, 0.0, 4.0, 0.3))
+    guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (-1.0, -0.77), "metal2")
+    with pytest.raises(ValueError, match="would cross the metal2 at x 3.5 to 4"):
+        guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (5.0, 5.23), "metal2")
+
+
+def test_ring_refuses_a_core_whose_vss_track_follows_another_on_its_level():
+    def core(nodes):
+        stack = [Row([MosRow("n", 0.42, nodes, [("g", 0.5), ("h", 0.5)], bulk="vss")])]
+        layout = Layout("tie")
+        metal = draw(layout, stack)
+        label_ports(layout, metal, ["a", "b", "g", "h", "vss"], {})
+        return layout, subcircuit("tie", ["a", "b", "g", "h", "vss"], stack)
+
+    with pytest.raises(ValueError, match="the vss track must be the first on its level"):
+        guard_ring.enclose("tie", *core(["a", "b", "vss"]))
+    guard_ring.enclose("tie", *core(["vss", "a", "b"]))
 
 
 def test_deep_nwell_ring_refuses_a_vdd_on_metal1():

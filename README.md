@@ -20,8 +20,10 @@ make test     # pytest
 `.ci/run` installs what it needs, runs both and prints `signoff/pending`. `make test` also
 writes the oscillator's schematic netlist (`build/spice/ring_oscillator.spice`), builds the
 trim register for ngspice's d_cosim with Verilator (`make cosim`), runs the register's
-Icarus bench, drives the oscillator's trim pins from the register in ngspice, and compares
-the divided clock with an XSPICE divide-by-two of the same ring at code 8.
+Icarus bench, drives the oscillator's trim pins from the register in ngspice, compares
+the divided clock with an XSPICE divide-by-two of the same ring at code 8, and compares the
+flip-flop bench's supply current and clock charge with a sum of C·V·f over the extracted
+cell's nets (`make divider-charge`).
 
 The bias half of the oscillator is one laid-out cell, `bias_core` (`oscillator/bias_core.py`),
 signed off on its own by `signoff/bias_core.toml` on its RC-extracted netlist, with its rows
