@@ -30,7 +30,7 @@ CLOCK_PIN = "clk"
 # bench is expected above it. A factor of 2 either way falls outside.
 AGREEMENT = (0.75, 1.45)
 
-NAMES = ("supply_ua", "clock_fc")
+NAMES = ("supply_ua", "clock_fc", "charge_fc")
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
 
@@ -81,13 +81,16 @@ def cell_nets(extracted, cards, vdd=VDD):
 
 
 def hand_sum(nets, clock, vdd=VDD, input_hz=INPUT_HZ):
-    """Supply current in uA, and the clock pin's charge of one output period in fC."""
+    """Supply current in uA, the clock pin's charge of one output period in fC, and the
+    charge of one output period through both."""
     supply = sum(n.current(vdd, input_hz) for n in nets)
-    return supply * 1e6, 2 * clock.capacitance.total * vdd * 1e15
+    clock_fc = 2 * clock.capacitance.total * vdd * 1e15
+    return {"supply_ua": supply * 1e6, "clock_fc": clock_fc,
+            "charge_fc": supply / (input_hz / 2) * 1e15 + clock_fc}
 
 
 def read_log(path, celsius=CELSIUS):
-    """supply_ua and clock_fc of one bench run's ngspice log."""
+    """The figures in NAMES of one bench run's ngspice log."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -155,9 +158,9 @@ def main(argv=None):
     try:
         cards = netlist.cards(model.kit_folder())
         nets, clock = cell_nets(args.extracted, cards)
-        supply, clock_fc = hand_sum(nets, clock)
+        hand = hand_sum(nets, clock)
         simulated = read_log(args.log)
-        ratios, misses = judge(simulated, {"supply_ua": supply, "clock_fc": clock_fc})
+        ratios, misses = judge(simulated, hand)
     except (ChargeError, netlist.NetlistError, model.ModelError) as error:
         print(f"divider_charge: {error}", file=sys.stderr)
         return 1
@@ -165,10 +168,10 @@ def main(argv=None):
     print()
     print("| Figure | Bench | Hand sum | Bench over sum |")
     print("|---|---|---|---|")
-    print(f"| flip-flop supply (µA) | {simulated['supply_ua']:.3f} | {supply:.3f} | "
-          f"{ratios['supply_ua']:.3f} |")
-    print(f"| clock pin charge a period (fC) | {simulated['clock_fc']:.2f} | {clock_fc:.2f} | "
-          f"{ratios['clock_fc']:.3f} |")
+    for name, words in (("supply_ua", "flip-flop supply (µA)"),
+                        ("clock_fc", "clock pin charge a period (fC)"),
+                        ("charge_fc", "charge a period through both (fC)")):
+        print(f"| {words} | {simulated[name]:.4g} | {hand[name]:.4g} | {ratios[name]:.3f} |")
     for miss in misses:
         print(f"miss: {miss}")
     return 1 if misses else 0

@@ -36,10 +36,12 @@ def test_sum_of_the_case_against_a_closed_form():
     # clkb 10 fF at 40 MHz; the eight divided nets 2 fF each at 20 MHz, with d's 1 fF on qb
     # and the 1 fF between master and slave_in on both; the buffer's input 5 fF at 20 MHz
     farads = 10e-15 + 0.5 * (8 * 2e-15 + 1e-15 + 2 * 1e-15) + 0.5 * 5e-15
-    supply, clock_fc = charge.hand_sum(nets, clock)
-    assert supply == pytest.approx(3.3 * 40e6 * farads * 1e6, rel=1e-9, abs=0)
-    assert supply == pytest.approx(2.904, rel=1e-9, abs=0)
-    assert clock_fc == pytest.approx(2 * 4e-15 * 3.3 * 1e15, rel=1e-9, abs=0)
+    hand = charge.hand_sum(nets, clock)
+    assert hand["supply_ua"] == pytest.approx(3.3 * 40e6 * farads * 1e6, rel=1e-9, abs=0)
+    assert hand["supply_ua"] == pytest.approx(2.904, rel=1e-9, abs=0)
+    assert hand["clock_fc"] == pytest.approx(2 * 4e-15 * 3.3 * 1e15, rel=1e-9, abs=0)
+    # 2.904 uA over 50 ns, and the clock pin's 26.4 fC
+    assert hand["charge_fc"] == pytest.approx(145.2 + 26.4, rel=1e-9, abs=0)
 
 
 def test_clock_net_counts_twice_a_divided_net():
@@ -82,7 +84,7 @@ def test_a_missing_port_to_join_fails(tmp_path):
 
 def test_log_gives_both_figures(tmp_path):
     found = charge.read_log(_log(tmp_path, LOG))
-    assert found == {"supply_ua": 4.912687, "clock_fc": 53.00662}
+    assert found == {"supply_ua": 4.912687, "clock_fc": 53.00662, "charge_fc": 298.64097}
 
 
 def test_log_without_a_figure_fails(tmp_path):
@@ -123,19 +125,22 @@ def test_missing_log_fails(tmp_path):
 
 # agreement
 
+HAND = {"supply_ua": 4.0, "clock_fc": 50.0, "charge_fc": 250.0}
+
+
 @pytest.mark.parametrize("ratio", [0.75, 1.0, 1.45])
 def test_ratio_inside_the_band_passes(ratio):
-    hand = {"supply_ua": 4.0, "clock_fc": 50.0}
-    simulated = {"supply_ua": 4.0 * ratio, "clock_fc": 50.0 * ratio}
+    hand = dict(HAND)
+    simulated = {name: value * ratio for name, value in HAND.items()}
     ratios, misses = charge.judge(simulated, hand)
     assert misses == []
     assert ratios["supply_ua"] == pytest.approx(ratio, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("ratio", [0.749, 1.451, 0.5, 2.0])
-@pytest.mark.parametrize("name", ["supply_ua", "clock_fc"])
+@pytest.mark.parametrize("name", ["supply_ua", "clock_fc", "charge_fc"])
 def test_ratio_just_outside_the_band_or_a_factor_of_two_misses(ratio, name):
-    hand = {"supply_ua": 4.0, "clock_fc": 50.0}
+    hand = dict(HAND)
     simulated = dict(hand)
     simulated[name] = hand[name] * ratio
     _, misses = charge.judge(simulated, hand)
@@ -144,18 +149,21 @@ def test_ratio_just_outside_the_band_or_a_factor_of_two_misses(ratio, name):
 
 def test_hand_sum_of_zero_fails():
     with pytest.raises(charge.ChargeError, match="hand sum of clock_fc is 0"):
-        charge.judge({"supply_ua": 4.0, "clock_fc": 50.0}, {"supply_ua": 4.0, "clock_fc": 0.0})
+        charge.judge(HAND, dict(HAND, clock_fc=0.0))
 
 
-def test_main_fails_on_a_miss_and_passes_in_the_band(tmp_path, capsys):
+def test_main_fails_on_a_miss_and_passes_in_the_band(tmp_path, capsys, monkeypatch):
+    # the case has no devices, so the kit's cards are not read
+    monkeypatch.setattr(charge.netlist, "cards", lambda folder: {})
     nets, clock = charge.cell_nets(CASES, {})
-    supply, clock_fc = charge.hand_sum(nets, clock)
-    good = LOG.replace("4.9126870000e+00", f"{supply * 1.2:.10e}").replace(
-        "5.3006620000e+01", f"{clock_fc * 0.9:.10e}")
+    hand = charge.hand_sum(nets, clock)
+    good = LOG.replace("4.9126870000e+00", f"{hand['supply_ua'] * 1.2:.10e}").replace(
+        "5.3006620000e+01", f"{hand['clock_fc'] * 0.9:.10e}").replace(
+        "2.9864097000e+02", f"{hand['charge_fc']:.10e}")
     path = _log(tmp_path, good)
     assert charge.main([str(CASES), str(path)]) == 0
     out = capsys.readouterr().out
     assert "| xcore_clkb | 40 |" in out and "| 1.200 |" in out
-    path.write_text(good.replace(f"{supply * 1.2:.10e}", f"{supply * 2:.10e}"))
+    path.write_text(good.replace(f"{hand['supply_ua'] * 1.2:.10e}", f"{hand['supply_ua'] * 2:.10e}"))
     assert charge.main([str(CASES), str(path)]) == 1
     assert "miss: supply_ua" in capsys.readouterr().out
