@@ -163,6 +163,8 @@ on a clean clone of commit 73baaab, and the areas and wiring capacitances
 below are that run's figures. Against the run at commit 0f64acf the areas of
 the instances that both runs share agree to 0.1 µm², and their wiring grew by
 up to 0.7 fF (3.1 fF in the trim bank) with the li along each n-well tap.
+The three flip-flop rows are from the run at commit 011fc0f, after the
+flip-flop was redrawn (see Flip-flop bench).
 
 .. list-table:: Instances
    :header-rows: 1
@@ -213,15 +215,15 @@ up to 0.7 fF (3.1 fF in the trim bank) with the li along each n-well tap.
      - 20.5
      - 2.3
    * - flip_flop
-     - NMOS 0.42 µm, PMOS 0.84 µm, L 0.5 µm
+     - 0.42 µm both, L 0.5 µm
      - PTAP
-     - 153.1
-     - 37.7
+     - 99.7
+     - 25.7
    * - flip_flop_smallest
      - 0.42 µm both, L 0.5 µm
      - PTAP
-     - 150.3
-     - 36.6
+     - 99.7
+     - 25.7
    * - source_pair
      - 2 units of 0.84/2.0 µm each side
      - PTAP in a deep n-well
@@ -335,8 +337,8 @@ up to 0.7 fF (3.1 fF in the trim bank) with the li along each n-well tap.
    * - flip_flop_largest
      - 5 µm both, L 8 µm
      - PTAP
-     - 1691.3
-     - 234.0
+     - 1568.7
+     - 197.6
    * - source_pair_largest
      - 8 units of 5/8 µm each side
      - PTAP in a deep n-well
@@ -537,42 +539,230 @@ at commit 4ea7ef0.
 Flip-flop bench
 ---------------
 
-``benches/flip_flop.sp`` clocks the flip-flop, with qb fed to d, at 50 MHz
-through the restoring inverter from a source whose 5 ns ramps are as slow as
-a starved stage's. Clear is held high for the first 60 ns while the clock
-runs. q drives the buffer, which drives 70 fF. The rows hold at tt, at ss with
-3.0 V and at ff with 3.6 V, each at −40, 27 and 125 C, so they include the
-issue's two extremes (ss, 3.0 V, −40 C and ff, 3.6 V, 125 C).
+``benches/flip_flop.sp`` clocks the flip-flop, with qb fed to d, through the
+restoring inverter from a source whose 5 ns ramps are as slow as a starved
+stage's. q drives the buffer, which drives 70 fF. The deck runs twice. At
+50 MHz in, with clear held high for the first 60 ns while the clock runs, it
+gives the divide ratio, the two duty cycles and the level of q under clear.
+At the ring's 40 MHz it gives the average current of the flip-flop's own
+supply over four output periods, that charge for one output period, and the
+charge that flows into the clock pin on two rising edges, which the restoring
+inverter supplies. The charge row takes the sum of the two charges. Every row
+holds at tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at −40, 27 and 125 C,
+27 points in all.
 
-.. list-table:: Flip-flop bench on the extracted netlists, 9 points
+.. list-table:: Flip-flop bench on the extracted netlists, 27 points
    :header-rows: 1
 
    * - Figure
-     - Least
-     - Greatest
+     - Layout at 16b4f86
+     - Layout at 011fc0f
      - Limit
    * - Output period over input period
      - 2.000
      - 2.000
      - 1.999 to 2.001
    * - Duty cycle of q, %
-     - 49.94
-     - 50.02
+     - 49.90 to 50.03
+     - 49.20 to 49.61
      - 45 to 55
    * - Duty cycle at the buffer's output, %
-     - 50.06
-     - 50.15
+     - 50.04 to 50.16
+     - 50.49 to 51.22
      - 45 to 55
    * - q while clear is high, % of vdd
-     - 1.16
-     - 1.48
+     - 1.16 to 1.47
+     - 0.88 to 1.07
      - at most 5
+   * - Flip-flop's supply at 40 MHz in, µA
+     - 5.92 to 10.10
+     - 3.90 to 6.54
+     - at most 7.0
+   * - Charge of an output period, fC
+     - 372.3 to 598.3
+     - 242.8 to 385.2
+     - at most 440
+
+Both current figures are greatest at ff, 125 C and 3.6 V. The right column
+comes from ``signoff run signoff/primitives.toml`` at commit 011fc0f, which
+ended in SIGNOFF PASS. The left column is ``signoff sim
+signoff/primitives.toml flip_flop`` on the tree of commit 16b4f86 with the
+bench and rows of 011fc0f copied in, and it misses both charge rows at 18 of
+the 27 points.
 
 A toggle flip-flop divides by exactly two whatever its delays, and its duty
 cycle differs from 50% only by the difference of its rising and falling
 clock-to-q delays over the output period, so 40 ps of skew in 40 ns would
-read 0.1%. The bench agrees with that. These figures come from
-``signoff run signoff/primitives.toml`` at commit 4ea7ef0.
+read 0.1%. The narrower PMOS slows q's rise against its fall, and the duty
+cycle of q moved by up to 0.8 points in that direction.
+
+Current limits
+~~~~~~~~~~~~~~
+
+The two charge rows are the divider's share of the block's current plan. The
+extracted block is planned at 34 µA at its worst point (ff, 125 C, 3.6 V), and
+the planning sketch in the architecture's Budgets put the ring, the buffer,
+the restoring inverter and the bias branches at 23.7 µA there. That leaves
+10.3 µA, of which we keep 3 µA for the wiring that the top cell adds between
+cells, about 20 fF switching at 40 MHz and 3.6 V. The remaining 7.3 µA holds
+with the clock at the top of the trimmed spread, 21 MHz, so at 20 MHz out the
+row is 7.0 µA. The charge row is that current over the 50 ns output period,
+350 fC, plus the 93 fC that the layout at 16b4f86 drew through its clock pin
+at the same point, which the sketch counted in the restoring inverter's
+current. So the clock pin may not take more than it did when the plan was
+drawn.
+
+Layout for low charge
+~~~~~~~~~~~~~~~~~~~~~
+
+The stand-alone cell at 16b4f86 extracted 37.7 fF of wiring in 153.1 µm². Its
+two strips a row put the clock inverter at the left end and, in the PMOS row,
+the master's transmission gates at the right end, so ``clk`` and ``clkb``,
+which switch at the ring's 40 MHz, ran across the whole cell on tracks above
+and below the rows. The redrawn cell stands the master, the
+clock inverter and the slave left to right, three strips a row, with each
+NMOS gate below its PMOS partner, and puts the four transmission gates beside
+the clock inverter. The PMOS fell from 0.84 to 0.42 µm, the narrowest finger
+that the models bin, which halves their gate charge, cuts their junctions and
+leaves every divider row met. The NMOS and the 0.5 µm length were already at their
+least, so the flip_flop instance is now drawn at the same sizes as
+flip_flop_smallest. The cell extracts 25.7 fF of wiring in 99.7 µm².
+
+``make divider-charge`` extracts the flip-flop and the buffer, runs the bench
+at tt, 27 C and 3.3 V, and sums C·V·f over the nets that the flip-flop's own
+supply charges (``benches/divider_charge.py``). Each net's gates, overlaps and
+junctions come from the tt model card through the stage-node reader of
+``oscillator/netlist.py``, and its wiring from the extracted capacitors, each
+coupling capacitor counted in full on both its nets. clkb switches at 40 MHz,
+the other nets at 20 MHz, and q's load is the buffer's input. The clock pin's
+charge is twice the clk net's capacitance times 3.3 V.
+
+.. list-table:: Capacitance of each net at tt, 3.3 V, extracted flip_flop, fF
+   :header-rows: 1
+
+   * - Net
+     - Switches at
+     - Wiring at 16b4f86
+     - Wiring at 011fc0f
+     - Total at 16b4f86
+     - Total at 011fc0f
+   * - clkb
+     - 40 MHz
+     - 8.20
+     - 5.26
+     - 13.16
+     - 8.64
+   * - master_in
+     - 20 MHz
+     - 6.27
+     - 3.08
+     - 9.46
+     - 5.27
+   * - master
+     - 20 MHz
+     - 6.72
+     - 4.73
+     - 10.21
+     - 7.39
+   * - master_back
+     - 20 MHz
+     - 2.69
+     - 0.77
+     - 3.79
+     - 1.55
+   * - master_series
+     - 20 MHz
+     - 0.33
+     - 0.27
+     - 1.02
+     - 0.64
+   * - slave_in
+     - 20 MHz
+     - 6.24
+     - 3.11
+     - 9.43
+     - 5.29
+   * - slave_series
+     - 20 MHz
+     - 0.37
+     - 0.37
+     - 1.06
+     - 0.74
+   * - q
+     - 20 MHz
+     - 5.36
+     - 3.12
+     - 8.36
+     - 5.21
+   * - qb and d
+     - 20 MHz
+     - 4.54
+     - 1.50
+     - 6.44
+     - 2.85
+   * - buffer input on q
+     - 20 MHz
+     - 2.14
+     - 2.14
+     - 10.48
+     - 10.48
+   * - clk (clock pin)
+     - 40 MHz
+     - 7.65
+     - 4.69
+     - 13.90
+     - 8.91
+
+.. list-table:: Bench beside the sum at tt, 27 C, 3.3 V
+   :header-rows: 1
+
+   * - Figure
+     - Bench at 16b4f86
+     - Sum at 16b4f86
+     - Bench at 011fc0f
+     - Sum at 011fc0f
+   * - Flip-flop's supply, µA
+     - 7.537
+     - 5.714
+     - 4.913
+     - 3.742
+   * - Clock pin charge of an output period, fC
+     - 84.77
+     - 91.73
+     - 53.01
+     - 58.82
+   * - Charge of an output period, fC
+     - 461.6
+     - 377.4
+     - 298.6
+     - 245.9
+
+The right columns are ``make divider-charge`` at commit 4b85bd6, whose
+layout is that of 011fc0f, and the left ones the same script on the tree of
+16b4f86 with the bench and rows copied in. The sum leaves out the crowbar
+current of the clock inverter and the latches, and the bench reads 1.32 and
+1.31 times the sum's supply current in the two layouts. The script fails when a figure
+falls outside 0.75 to 1.45 times its sum, which a factor of 2 either way, or
+clkb counted at 20 MHz, does, and ``make test`` runs it.
+
+At tt the flip-flop's own supply fell by 35%, from 7.54 to 4.91 µA, and the
+charge of an output period by the same share, from 462 to 299 fC. At the
+worst point the supply fell from 10.10 to 6.54 µA.
+
+Where charge could still be saved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every device is now at its least width and length, so what remains is wiring
+and the buffer. The buffer's input is the largest single load at 10.5 fF, and
+the buffer is sized for its 70 fF load, not for the flip-flop. clkb still
+carries 5.3 fF of wiring at 40 MHz, and clk 4.7 fF. The row router gives each
+net that has gates in both rows a metal2 track above and below the cell and a
+metal3 joiner between them, so a gate shared by an NMOS and a PMOS costs
+about a cell's height of wire. A drawing whose poly runs straight from the
+NMOS to the PMOS of each column, as standard cells do, would remove most of
+that, but it is outside what the row router draws. In the top cell, placing
+the flip-flop's clk pin next to the restoring inverter's output and its d pin
+next to qb keeps the wiring between cells short.
 
 Mirrors and trim bank
 ---------------------
@@ -947,7 +1137,7 @@ choice.
      - 0.42/0.42 µm, L 1.0 µm
    * - divider
      - flip_flop
-     - NMOS 0.42 µm, PMOS 0.84 µm, L 0.5 µm
+     - NMOS and PMOS 0.42 µm, L 0.5 µm
    * - buffer
      - inverter
      - 0.84/1.68 µm, L 0.5 µm, two fingers
@@ -976,6 +1166,12 @@ floorplan and shortened to match, 48 segments of 23.3 µm (1.159 MΩ at tt
 from the model card's equations, against 1.208 MΩ), which gives back
 1.842 µA, and the search picks codes 8, 11, 5, 8 and 8 (Trim table). That is
 the design in the table above.
+
+Last, the divider's PMOS went from 0.84 to 0.42 µm when the flip-flop was
+redrawn for its switching charge (see Flip-flop bench). The divider is
+outside the ring, and ``make trim-table`` on the tree of commit 011fc0f
+picked the same codes. The schematic figures of this section were taken
+before that change.
 
 Hand model
 ----------
