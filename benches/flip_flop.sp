@@ -37,7 +37,7 @@ print divide_ratio duty_pct clk_duty_pct cleared_pct
 * charge at the ring's 40 MHz
 alterparam fin=40meg
 reset
-tran 0.05n 500n
+tran 0.05n 400n
 let half = v(vdd)[0] / 2
 meas tran charge_first when v(q)=$&half rise=3
 meas tran charge_last when v(q)=$&half rise=7
