@@ -25,6 +25,8 @@ DIVIDED = ("xcore_master_in", "xcore_master", "xcore_master_back", "xcore_master
            "xcore_slave_in", "xcore_slave_series", "q", "qb")
 JOINS = (("d", "qb"),)
 CLOCK_PIN = "clk"
+# nets that the flip-flop's supply does not switch
+STILL = ("vdd", "vss", "clear")
 
 # The sum leaves out the crowbar current of the clock inverter and of the latches, so the
 # bench is expected above it. A factor of 2 either way falls outside.
@@ -67,6 +69,10 @@ def cell_nets(extracted, cards, vdd=VDD):
         if a not in flat.nets or b not in flat.nets:
             raise ChargeError(f"{CELL}: no net {a if a not in flat.nets else b} to join")
         flat.resistors.append((f"join_{a}_{b}", a, b))
+    listed = {*CLOCKED, *DIVIDED, *(a for a, _ in JOINS), CLOCK_PIN, *STILL}
+    unlisted = sorted(flat.nets - listed)
+    if unlisted:
+        raise ChargeError(f"{CELL}: nets {', '.join(unlisted)} are in no list of the sum")
     nets = []
     for name, rate in [*CLOCKED.items(), *((n, 0.5) for n in DIVIDED)]:
         if name not in flat.nets:

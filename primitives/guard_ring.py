@@ -99,6 +99,9 @@ def _tie(layout, core_layout, net, b, ring_metal_x, layer):
     the port's track would be shorted to the ring. Such a core is refused before the run is
     drawn.
     """
+    if layer not in SPACING:
+        raise ValueError(f"{core_layout.name}: the {net} port is on {layer}, and the ring ties "
+                         f"only {' or '.join(SPACING)}")
     x0, x1 = (ring_metal_x[0], b.x1) if ring_metal_x[0] < b.x0 else (b.x0, ring_metal_x[1])
     clearance = Box(x0, b.y0, x1, b.y1).grow(SPACING[layer])
     for other in core_layout.shapes_of(layer):

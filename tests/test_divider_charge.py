@@ -59,9 +59,17 @@ def test_clear_does_not_switch_and_is_left_out():
 
 def test_a_missing_net_fails(tmp_path):
     shutil.copy(CASES / "inverter_buffer.spice", tmp_path)
-    text = (CASES / "flip_flop.spice").read_text().replace("xcore_slave_series", "other")
+    text = (CASES / "flip_flop.spice").read_text().replace("C7 xcore_slave_series vss 2f\n", "")
     (tmp_path / "flip_flop.spice").write_text(text)
     with pytest.raises(charge.ChargeError, match="no net xcore_slave_series"):
+        charge.cell_nets(tmp_path, {})
+
+
+def test_a_net_in_no_list_fails(tmp_path):
+    shutil.copy(CASES / "inverter_buffer.spice", tmp_path)
+    text = (CASES / "flip_flop.spice").read_text().replace(".ends", "C14 xcore_spare vss 1f\n.ends")
+    (tmp_path / "flip_flop.spice").write_text(text)
+    with pytest.raises(charge.ChargeError, match="nets xcore_spare are in no list"):
         charge.cell_nets(tmp_path, {})
 
 

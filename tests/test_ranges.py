@@ -233,6 +233,13 @@ def test_tie_refuses_metal2_just_inside_the_spacing_rule(other):
         guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (-1.0, -0.77), "metal2")
 
 
+def test_tie_refuses_a_port_on_a_layer_it_has_no_rule_for():
+    core = Layout("tie")
+    core.port("vss", "metal3", Box(2.0, 0.0, 3.0, 0.3), use="ground")
+    with pytest.raises(ValueError, match="vss port is on metal3, and the ring ties only metal1"):
+        guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (-1.0, -0.77), "metal3")
+
+
 def test_tie_from_the_right_side_checks_its_own_run():
     core = _tied_core(Box(3.5, 0.0, 4.0, 0.3))
     guard_ring._tie(Layout("top"), core, "vss", core.ports[0].box, (-1.0, -0.77), "metal2")
