@@ -635,7 +635,9 @@ junctions come from the tt model card through the stage-node reader of
 ``oscillator/netlist.py``, and its wiring from the extracted capacitors, each
 coupling capacitor counted in full on both its nets. clkb switches at 40 MHz,
 the other nets at 20 MHz, and q's load is the buffer's input. The clock pin's
-charge is twice the clk net's capacitance times 3.3 V.
+charge is twice the clk net's capacitance times 3.3 V. A net of the extracted
+cell that none of its lists names fails the script, so a redrawn cell cannot
+drop a switching net from the sum unseen.
 
 .. list-table:: Capacitance of each net at tt, 3.3 V, extracted flip_flop, fF
    :header-rows: 1
