@@ -5,7 +5,7 @@ Vdivider vdd_divider 0 {vdd}
 Vss vss 0 0
 
 * ramps as slow as a starved stage's, inverted by the restoring inverter
-Vring ring 0 pulse(0 {vdd} 0 5n 5n {0.5/fin - 5n} {1/fin})
+Vring ring 0 pulse(0 {vdd} 0 8n 8n {0.5/fin - 8n} {1/fin})
 Xrestore ring clk vdd vss inverter_restoring
 Vclock clk clk_divider 0
 Vclear clear 0 pwl(0 {vdd} 60n {vdd} 60.5n 0)

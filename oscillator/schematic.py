@@ -32,7 +32,7 @@ BLOCKS = {
     "pbias_decoupling": {"width": float, "length": float, "fingers": int, "well": str,
                          "units": int},
     "restoring": {"wn": float, "wp": float, "length": float, "fingers": int},
-    "flip_flop": {"wn": float, "wp": float, "length": float},
+    "flip_flop": {"wn": float, "wp": float, "length": float, "keeper_length": float},
     "buffer": {"wn": float, "wp": float, "length": float, "fingers": int},
     "logic_inverter": {"wn": float, "wp": float, "length": float, "fingers": int},
 }

@@ -10,8 +10,8 @@ from .mos import FINGER, LENGTH, MosRow, check_finger, check_length, check_sizes
 from .rows import Row, draw, label_ports, subcircuit
 
 PORTS = ["d", "clk", "clear", "q", "qb", "vdd", "vss"]
-PARAMETERS = {"wn": float, "wp": float, "length": float}
-RANGES = {"wn": FINGER, "wp": FINGER, "length": LENGTH}
+PARAMETERS = {"wn": float, "wp": float, "length": float, "keeper_length": float}
+RANGES = {"wn": FINGER, "wp": FINGER, "length": LENGTH, "keeper_length": LENGTH}
 OPTIONS = {}
 DIRECTIONS = {"d": "input", "clk": "input", "clear": "input", "q": "output", "qb": "output"}
 
@@ -35,16 +35,27 @@ PMOS = [
      ["clkb", "clk", "q", "clear", "slave_in"]),
 ]
 
+# Gates of the two keepers, the master's feedback inverter and the qb inverter that holds the
+# slave. A transmission gate overwrites a keeper's node at every clock edge, and under a slow
+# edge both gates of a latch conduct for a while, so a longer keeper draws less through the
+# fight.
+KEEPERS = ("master", "q")
 
-def core(name, wn=0.42, wp=0.42, length=0.5):
+
+def core(name, wn=0.42, wp=0.42, length=0.5, keeper_length=1.0):
     """The flip-flop without a guard ring; the n-well has its own tap."""
     check_finger(wn, "flip-flop NMOS")
     check_finger(wp, "flip-flop PMOS")
     check_length(length, "flip-flop")
-    check_sizes("flip-flop", RANGES, wn=wn, wp=wp, length=length)
-    nrow = Row([MosRow("n", wn, nodes, [(g, length) for g in gates], bulk="vss",
+    check_length(keeper_length, "flip-flop keepers")
+    check_sizes("flip-flop", RANGES, wn=wn, wp=wp, length=length, keeper_length=keeper_length)
+
+    def lengths(gates):
+        return [(g, keeper_length if g in KEEPERS else length) for g in gates]
+
+    nrow = Row([MosRow("n", wn, nodes, lengths(gates), bulk="vss",
                        gate_side="below", prefix=f"N{i}_") for i, (nodes, gates) in enumerate(NMOS)])
-    prow = Row([MosRow("p", wp, nodes, [(g, length) for g in gates], bulk="vdd",
+    prow = Row([MosRow("p", wp, nodes, lengths(gates), bulk="vdd",
                        gate_side="above", prefix=f"P{i}_") for i, (nodes, gates) in enumerate(PMOS)],
                tap=True)
     layout = Layout(name)

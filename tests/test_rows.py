@@ -145,9 +145,20 @@ def test_flip_flop_is_the_transmission_gate_master_slave():
 
 
 def test_flip_flop_draws_its_gates_at_the_sizes_asked_for():
-    layout, _ = flip_flop.core("ff", wn=0.5, wp=1.0, length=0.6)
+    layout, _ = flip_flop.core("ff", wn=0.5, wp=1.0, length=0.6, keeper_length=1.2)
     paint, _ = read(layout.tcl())
-    assert gates(paint) == sorted([("n", 0.5, 0.6)] * 11 + [("p", 1.0, 0.6)] * 11)
+    assert gates(paint) == sorted([("n", 0.5, 0.6)] * 9 + [("n", 0.5, 1.2)] * 2
+                                  + [("p", 1.0, 0.6)] * 9 + [("p", 1.0, 1.2)] * 2)
+
+
+def test_flip_flop_keepers_are_the_two_feedback_inverters():
+    _, subckt = flip_flop.core("ff", length=0.5, keeper_length=1.0)
+    kind = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p"}
+    long = sorted((kind[m], nodes[1], tuple(sorted((nodes[0], nodes[2]))))
+                  for _, m, nodes, sizes in subckt.devices if sizes["l"] == 1.0)
+    assert long == sorted([("n", "master", ("master_back", "vss")),
+                           ("p", "master", ("master_back", "vdd")),
+                           ("n", "q", ("qb", "vss")), ("p", "q", ("qb", "vdd"))])
 
 
 def test_pull_stage_breaks_its_pull_down_on_en():
