@@ -47,6 +47,17 @@ meas tran t_first when v(clk)=$&half rise=3
 meas tran t_last when v(clk)=$&half rise=8
 let freq_mhz = 5e-6 / (t_last - t_first)
 print freq_mhz
+
+* S5's 10 to 90% edges, which the flip-flop bench's clock ramps must be as slow as
+let low = v(vdd)[0] * 0.1
+let high = v(vdd)[0] * 0.9
+meas tran s5_rise_from when v(xdut.s5)=$&low rise=6
+meas tran s5_rise_to when v(xdut.s5)=$&high rise=6
+meas tran s5_fall_from when v(xdut.s5)=$&high fall=6
+meas tran s5_fall_to when v(xdut.s5)=$&low fall=6
+let s5_rise_ns = (s5_rise_to - s5_rise_from) * 1e9
+let s5_fall_ns = (s5_fall_to - s5_fall_from) * 1e9
+print s5_rise_ns s5_fall_ns
 let table_code = @vcode[dc]
 echo "window 1 $&t_first $&t_last $&freq_mhz $&table_code" > crossings.txt
 write crossings.raw v(clk) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3)
