@@ -69,7 +69,7 @@ Every generator that draws rows goes through this code.
      - ``wn``, ``wp``, length, fingers
    * - ``flip_flop``
      - d, clk, clear, q, qb, vdd, vss
-     - ``wn``, ``wp``, length
+     - ``wn``, ``wp``, length, keeper length
    * - ``current_mirror``
      - in, out1 to outN, and vss (NMOS) or vdd (PMOS)
      - kind, unit width and length, ratio list
@@ -107,8 +107,10 @@ high whatever the clock does. Its 22 devices sit in three strips per row, the
 master, the clock inverter and the slave from left to right, with each NMOS
 gate below its PMOS partner and neighbouring devices sharing their diffusion.
 The four transmission gates stand beside the clock inverter, so that ``clk``
-and its inverse, which switch at the ring's rate, stay short (see Flip-flop
-bench).
+and its inverse, which switch at the ring's rate, stay short. The two
+feedback inverters that hold the latches, the master's and the qb inverter,
+take a length of their own, so that they fight less when a transmission gate
+overwrites them (see Flip-flop bench).
 
 The current mirror is one strip of unit fingers with a dummy at each end, all
 on the rail. The first entry of the ratio list is the diode-connected input
@@ -163,7 +165,7 @@ on a clean clone of commit 73baaab, and the areas and wiring capacitances
 below are that run's figures. Against the run at commit 0f64acf the areas of
 the instances that both runs share agree to 0.1 µm², and their wiring grew by
 up to 0.7 fF (3.1 fF in the trim bank) with the li along each n-well tap.
-The three flip-flop rows are from the run at commit 011fc0f, after the
+The three flip-flop rows are from the run at commit 795d71a, after the
 flip-flop was redrawn (see Flip-flop bench).
 
 .. list-table:: Instances
@@ -215,10 +217,10 @@ flip-flop was redrawn (see Flip-flop bench).
      - 20.5
      - 2.3
    * - flip_flop
-     - 0.42 µm both, L 0.5 µm
+     - 0.42 µm both, L 0.5 µm, keepers L 1.0 µm
      - PTAP
-     - 99.7
-     - 25.7
+     - 106.8
+     - 27.1
    * - flip_flop_smallest
      - 0.42 µm both, L 0.5 µm
      - PTAP
@@ -422,7 +424,7 @@ at each option.
      - ``wn`` and ``wp`` 0.42 to 5 µm, length 0.5 to 8 µm, 1 to 8 fingers
      -
    * - ``flip_flop``
-     - ``wn`` and ``wp`` 0.42 to 5 µm, length 0.5 to 8 µm
+     - ``wn`` and ``wp`` 0.42 to 5 µm, length and keeper length 0.5 to 8 µm
      -
    * - ``source_pair``
      - width 0.42 to 5 µm, length 0.5 to 8 µm, 1 to 8 units
@@ -540,61 +542,70 @@ Flip-flop bench
 ---------------
 
 ``benches/flip_flop.sp`` clocks the flip-flop, with qb fed to d, through the
-restoring inverter from a source whose 5 ns ramps are as slow as a starved
-stage's. q drives the buffer, which drives 70 fF. The deck runs twice. At
-50 MHz in, with clear held high for the first 60 ns while the clock runs, it
-gives the divide ratio, the two duty cycles and the level of q under clear.
-At the ring's 40 MHz it gives the average current of the flip-flop's own
-supply over four output periods, that charge for one output period, and the
-charge that flows into the clock pin on two rising edges, which the restoring
-inverter supplies. The charge row takes the sum of the two charges. Every row
-holds at tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at −40, 27 and 125 C,
-27 points in all.
+restoring inverter from a source with 8 ns ramps, as slow as a starved
+stage's (below). q drives the buffer, which drives 70 fF. The deck runs twice.
+At 50 MHz in, with clear held high for the first 60 ns while the clock runs,
+it gives the divide ratio, the two duty cycles and the level of q under
+clear. At the ring's 40 MHz it gives the average current of the flip-flop's
+own supply over four output periods, that charge for one output period, and
+the charge that flows into the clock pin on two rising edges, which the
+restoring inverter supplies. The charge row takes the sum of the two charges.
+Every row holds at tt, ss and ff, each at 3.0, 3.3 and 3.6 V and at −40, 27
+and 125 C, 27 points in all.
 
 .. list-table:: Flip-flop bench on the extracted netlists, 27 points
    :header-rows: 1
 
    * - Figure
      - Layout at 16b4f86
-     - Layout at 011fc0f
+     - Layout at 795d71a
      - Limit
    * - Output period over input period
      - 2.000
      - 2.000
      - 1.999 to 2.001
    * - Duty cycle of q, %
-     - 49.90 to 50.03
-     - 49.20 to 49.61
+     - 49.85 to 49.97
+     - 49.05 to 49.58
      - 45 to 55
    * - Duty cycle at the buffer's output, %
-     - 50.04 to 50.16
-     - 50.49 to 51.22
+     - 50.08 to 50.21
+     - 50.54 to 51.38
      - 45 to 55
    * - q while clear is high, % of vdd
-     - 1.16 to 1.47
-     - 0.88 to 1.07
+     - 0.99 to 1.32
+     - 0.66 to 0.81
      - at most 5
    * - Flip-flop's supply at 40 MHz in, µA
-     - 5.92 to 10.10
-     - 3.90 to 6.54
+     - 6.07 to 10.98
+     - 4.03 to 6.68
      - at most 7.0
    * - Charge of an output period, fC
-     - 372.3 to 598.3
-     - 242.8 to 385.2
+     - 380.3 to 642.3
+     - 252.7 to 396.5
      - at most 440
 
 Both current figures are greatest at ff, 125 C and 3.6 V. The right column
-comes from ``signoff run signoff/primitives.toml`` at commit 011fc0f, which
+comes from ``signoff run signoff/primitives.toml`` at commit 795d71a, which
 ended in SIGNOFF PASS. The left column is ``signoff sim
 signoff/primitives.toml flip_flop`` on the tree of commit 16b4f86 with the
-bench and rows of 011fc0f copied in, and it misses both charge rows at 18 of
+bench and rows of 795d71a copied in, and it misses both charge rows at 21 of
 the 27 points.
 
 A toggle flip-flop divides by exactly two whatever its delays, and its duty
 cycle differs from 50% only by the difference of its rising and falling
 clock-to-q delays over the output period, so 40 ps of skew in 40 ns would
-read 0.1%. The narrower PMOS slows q's rise against its fall, and the duty
-cycle of q moved by up to 0.8 points in that direction.
+read 0.1%. The narrower PMOS makes q's rising delay longer than its falling
+one, and the duty cycle of q moved by up to 0.8 points below 50%.
+
+The clock ramps follow S5. The tune bench prints S5's 10 to 90% rise and fall
+times, and ``signoff sim signoff/oscillator.toml tune --schematic --at
+vdd=3.0,3.6 --at temp=-40,125`` at commit 121b464 gave 4.1 to 6.3 ns over
+the five corners at their trim codes. The slowest was a fall at fs, 125 C and
+3.0 V, 6.27 ns. A linear ramp of 8 ns has a 10 to 90% time of 6.4 ns, so the
+bench's ramps are no faster than any S5 edge of the schematic. The extracted
+ring will be re-centred to the same frequency, which keeps its stage delays
+and so roughly its edges, and the tune bench prints them there as well.
 
 Current limits
 ~~~~~~~~~~~~~~
@@ -607,7 +618,7 @@ the restoring inverter and the bias branches at 23.7 µA there. That leaves
 cells, about 20 fF switching at 40 MHz and 3.6 V. The remaining 7.3 µA holds
 with the clock at the top of the trimmed spread, 21 MHz, so at 20 MHz out the
 row is 7.0 µA. The charge row is that current over the 50 ns output period,
-350 fC, plus the 93 fC that the layout at 16b4f86 drew through its clock pin
+350 fC, plus the 93 fC that the layout at 16b4f86 draws through its clock pin
 at the same point, which the sketch counted in the restoring inverter's
 current. So the clock pin may not take more than it did when the plan was
 drawn.
@@ -619,14 +630,49 @@ The stand-alone cell at 16b4f86 extracted 37.7 fF of wiring in 153.1 µm². Its
 two strips a row put the clock inverter at the left end and, in the PMOS row,
 the master's transmission gates at the right end, so ``clk`` and ``clkb``,
 which switch at the ring's 40 MHz, ran across the whole cell on tracks above
-and below the rows. The redrawn cell stands the master, the
-clock inverter and the slave left to right, three strips a row, with each
-NMOS gate below its PMOS partner, and puts the four transmission gates beside
-the clock inverter. The PMOS fell from 0.84 to 0.42 µm, the narrowest finger
-that the models bin, which halves their gate charge, cuts their junctions and
-leaves every divider row met. The NMOS and the 0.5 µm length were already at their
-least, so the flip_flop instance is now drawn at the same sizes as
-flip_flop_smallest. The cell extracts 25.7 fF of wiring in 99.7 µm².
+and below the rows. The redrawn cell stands the master, the clock inverter
+and the slave left to right, three strips a row, with each NMOS gate below its
+PMOS partner, and puts the four transmission gates beside the clock inverter.
+The PMOS fell from 0.84 to 0.42 µm, the narrowest finger that the models bin,
+which halves their gate charge and cuts their junctions. The NMOS, the PMOS
+and the 0.5 µm length are now at their least.
+
+The rest of the current is the fight inside each latch. At every clock edge
+a transmission gate overwrites a node that a feedback inverter holds through
+the other gate, and under a slow edge both gates conduct for a while. The two
+keepers, the master's feedback inverter and the qb inverter that holds the
+slave, therefore take their own length, ``keeper_length``. It was chosen with
+``signoff sim signoff/primitives.toml flip_flop`` at ff, 125 C, 3.6 V and at
+tt, 27 C, 3.3 V, on the tree of commit 795d71a with the flip_flop instance's
+``keeper_length`` set to each value in turn.
+
+.. list-table:: Flip-flop's supply against the keepers' length, µA
+   :header-rows: 1
+
+   * - keeper_length (µm)
+     - ff, 125 C, 3.6 V
+     - tt, 27 C, 3.3 V
+   * - 0.5
+     - 7.012
+     - 5.114
+   * - 0.75
+     - 6.762
+     - 5.037
+   * - 1.0
+     - 6.682
+     - 5.054
+   * - 1.5
+     - 6.783
+     - 5.186
+   * - 2.0
+     - 6.977
+     - 5.355
+
+With every length at 0.5 µm the cell misses the 7.0 µA row at the worst
+point under the 8 ns ramps, and a longer keeper adds gate charge on master
+and q faster than it saves in the fight, so the keepers are 1.0 µm. The cell
+extracts 27.1 fF of wiring in 106.8 µm². flip_flop_smallest keeps every length
+at 0.5 µm and extracts 25.7 fF in 99.7 µm².
 
 ``make divider-charge`` extracts the flip-flop and the buffer, runs the bench
 at tt, 27 C and 3.3 V, and sums C·V·f over the nets that the flip-flop's own
@@ -645,33 +691,33 @@ drop a switching net from the sum unseen.
    * - Net
      - Switches at
      - Wiring at 16b4f86
-     - Wiring at 011fc0f
+     - Wiring at 795d71a
      - Total at 16b4f86
-     - Total at 011fc0f
+     - Total at 795d71a
    * - clkb
      - 40 MHz
      - 8.20
-     - 5.26
+     - 4.99
      - 13.16
-     - 8.64
+     - 8.37
    * - master_in
      - 20 MHz
      - 6.27
-     - 3.08
+     - 3.22
      - 9.46
-     - 5.27
+     - 5.40
    * - master
      - 20 MHz
      - 6.72
-     - 4.73
+     - 5.05
      - 10.21
-     - 7.39
+     - 8.95
    * - master_back
      - 20 MHz
      - 2.69
-     - 0.77
+     - 0.76
      - 3.79
-     - 1.55
+     - 1.53
    * - master_series
      - 20 MHz
      - 0.33
@@ -681,9 +727,9 @@ drop a switching net from the sum unseen.
    * - slave_in
      - 20 MHz
      - 6.24
-     - 3.11
+     - 3.24
      - 9.43
-     - 5.29
+     - 5.43
    * - slave_series
      - 20 MHz
      - 0.37
@@ -693,15 +739,15 @@ drop a switching net from the sum unseen.
    * - q
      - 20 MHz
      - 5.36
-     - 3.12
+     - 3.36
      - 8.36
-     - 5.21
+     - 6.69
    * - qb and d
      - 20 MHz
      - 4.54
-     - 1.50
+     - 1.48
      - 6.44
-     - 2.85
+     - 2.83
    * - buffer input on q
      - 20 MHz
      - 2.14
@@ -711,9 +757,9 @@ drop a switching net from the sum unseen.
    * - clk (clock pin)
      - 40 MHz
      - 7.65
-     - 4.69
+     - 5.15
      - 13.90
-     - 8.91
+     - 9.37
 
 .. list-table:: Bench beside the sum at tt, 27 C, 3.3 V
    :header-rows: 1
@@ -721,50 +767,53 @@ drop a switching net from the sum unseen.
    * - Figure
      - Bench at 16b4f86
      - Sum at 16b4f86
-     - Bench at 011fc0f
-     - Sum at 011fc0f
+     - Bench at 795d71a
+     - Sum at 795d71a
    * - Flip-flop's supply, µA
-     - 7.537
+     - 7.972
      - 5.714
-     - 4.913
-     - 3.742
+     - 5.054
+     - 3.922
    * - Clock pin charge of an output period, fC
-     - 84.77
+     - 84.90
      - 91.73
-     - 53.01
-     - 58.82
+     - 56.68
+     - 61.86
    * - Charge of an output period, fC
-     - 461.6
+     - 483.5
      - 377.4
-     - 298.6
-     - 245.9
+     - 309.4
+     - 258.0
 
-The right columns are ``make divider-charge`` at commit 4b85bd6, whose
-layout is that of 011fc0f, and the left ones the same script on the tree of
-16b4f86 with the bench and rows copied in. The sum leaves out the crowbar
-current of the clock inverter and the latches, and the bench reads 1.32 and
-1.31 times the sum's supply current in the two layouts. The script fails when a figure
+The right columns are ``make divider-charge`` at commit 795d71a, and the left
+ones the same script on the tree of 16b4f86 with the bench, rows and script of
+795d71a copied in. The sum leaves out the crowbar current of the clock
+inverter and the fight in the latches, and the bench reads 1.40 and 1.29 times
+the sum's supply current in the two layouts. The script fails when a figure
 falls outside 0.75 to 1.45 times its sum, which a factor of 2 either way, or
 clkb counted at 20 MHz, does, and ``make test`` runs it.
 
-At tt the flip-flop's own supply fell by 35%, from 7.54 to 4.91 µA, and the
-charge of an output period by the same share, from 462 to 299 fC. At the
-worst point the supply fell from 10.10 to 6.54 µA.
+At tt the flip-flop's own supply fell by 37%, from 7.97 to 5.05 µA, and the
+charge of an output period by 36%, from 484 to 309 fC. At the worst point
+the supply fell from 10.98 to 6.68 µA.
 
 Where charge could still be saved
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every device is now at its least width and length, so what remains is wiring
-and the buffer. The buffer's input is the largest single load at 10.5 fF, and
-the buffer is sized for its 70 fF load, not for the flip-flop. clkb still
-carries 5.3 fF of wiring at 40 MHz, and clk 4.7 fF. The row router gives each
-net that has gates in both rows a metal2 track above and below the cell and a
-metal3 joiner between them, so a gate shared by an NMOS and a PMOS costs
-about a cell's height of wire. A drawing whose poly runs straight from the
-NMOS to the PMOS of each column, as standard cells do, would remove most of
-that, but it is outside what the row router draws. In the top cell, placing
-the flip-flop's clk pin next to the restoring inverter's output and its d pin
-next to qb keeps the wiring between cells short.
+Every device but the keepers is at its least width and length, so what
+remains is wiring, the fight under slow clock edges and the buffer. The
+buffer's input is the largest single load at 10.5 fF, and the buffer is sized
+for its 70 fF load, not for the flip-flop. clkb still carries 5.0 fF of wiring
+at 40 MHz, and clk 5.2 fF. The row router gives each net that has gates in
+both rows a metal2 track above and below the cell and a metal3 joiner between
+them, so a gate shared by an NMOS and a PMOS costs about a cell's height of
+wire. A drawing whose poly runs straight from the NMOS to the PMOS of each
+column, as standard cells do, would remove most of that, but it is outside
+what the row router draws. A faster clock edge would cut the fight and the
+clock inverter's crowbar, but the edge is the restoring inverter's, which
+this change leaves as it was. In the top cell, placing the flip-flop's clk pin
+next to the restoring inverter's output and its d pin next to qb keeps the
+wiring between cells short.
 
 Mirrors and trim bank
 ---------------------
@@ -1139,7 +1188,7 @@ choice.
      - 0.42/0.42 µm, L 1.0 µm
    * - divider
      - flip_flop
-     - NMOS and PMOS 0.42 µm, L 0.5 µm
+     - NMOS and PMOS 0.42 µm, L 0.5 µm, keepers L 1.0 µm
    * - buffer
      - inverter
      - 0.84/1.68 µm, L 0.5 µm, two fingers
@@ -1169,10 +1218,10 @@ from the model card's equations, against 1.208 MΩ), which gives back
 1.842 µA, and the search picks codes 8, 11, 5, 8 and 8 (Trim table). That is
 the design in the table above.
 
-Last, the divider's PMOS went from 0.84 to 0.42 µm when the flip-flop was
-redrawn for its switching charge (see Flip-flop bench). The divider is
-outside the ring, and ``make trim-table`` on the tree of commit 011fc0f
-picked the same codes. The schematic figures of this section were taken
+Last, the divider's PMOS went from 0.84 to 0.42 µm and its keepers to
+L = 1.0 µm when the flip-flop was redrawn for its switching charge (see
+Flip-flop bench). The divider is outside the ring, and ``make trim-table`` on
+the trees of commits 011fc0f and 795d71a picked the same codes. The schematic figures of this section were taken
 before that change.
 
 Hand model
