@@ -637,9 +637,12 @@ The PMOS fell from 0.84 to 0.42 µm, the narrowest finger that the models bin,
 which halves their gate charge and cuts their junctions. The NMOS, the PMOS
 and the 0.5 µm length are now at their least.
 
-The rest of the current is the fight inside each latch. At every clock edge
-a transmission gate overwrites a node that a feedback inverter holds through
-the other gate, and under a slow edge both gates conduct for a while. The two
+Beyond the charge of the nets, the clock inverter draws crowbar current on
+the restoring inverter's slow edge, and each latch has a fight. At every clock
+edge a transmission gate overwrites a node that a feedback inverter holds
+through the other gate, and under a slow edge both gates conduct for a while.
+The clock inverter is already at its least size, so only the fight is left to
+cut. The two
 keepers, the master's feedback inverter and the qb inverter that holds the
 slave, therefore take their own length, ``keeper_length``. It was chosen with
 ``signoff sim signoff/primitives.toml flip_flop`` at ff, 125 C, 3.6 V and at
@@ -2829,6 +2832,16 @@ commit 4134f73 runs the bias core's rows at 27 C and 3.3 V at tt only, with
 the four extremes at every corner, which takes its runs from 25 to 21 and
 the steps fault's from five to one. The CI run of that commit is not
 recorded here.
+
+``.ci/run`` on a clean clone of commit 40343d9, with an empty HOME and held
+to cores 0 and 1 with none of our other runs on the machine, took 63 min 27 s
+and, an hour later, 57 min 29 s, both green. The oscillator's rows took
+50.6 and 45.2 min, and one trim run at tt, 125 C, 3.6 V took 78 s in the first
+against 58 to 62 s alone on one core afterwards, so the spread came from the
+machine. The flip-flop's 27-point bench added about a minute to the
+primitives' rows. At the slower speed CI is over its 60 minutes, so the
+oscillator's benches must get cheaper before the extracted oscillator's runs
+are added.
 
 ``.ci/run`` on a clean clone of commit f389df9, with an empty HOME and held to
 two cores, took 347 s in all, against the 60 minutes that CI allows. The

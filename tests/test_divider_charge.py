@@ -90,7 +90,7 @@ def test_a_missing_port_to_join_fails(tmp_path):
 
 # the bench's log
 
-def test_log_gives_both_figures(tmp_path):
+def test_log_gives_all_three_figures(tmp_path):
     found = charge.read_log(_log(tmp_path, LOG))
     assert found == {"supply_ua": 4.912687, "clock_fc": 53.00662, "charge_fc": 298.64097}
 
