@@ -9,7 +9,11 @@ oscillator is laid out as one cell, the bias core, signed off on its own
 extracted netlist. The oscillator exists as a schematic netlist assembled
 from the primitives and the bias core's subcircuit, sized with a hand model
 and held to every row of the specification on the schematic by its sign-off
-benches. Its layout and everything else still open are listed in
+benches. With the project's laid-out stage, pull stage and stage capacitor
+in place of the schematic's, the ring runs about a third slow (13.53 MHz at
+code 8, tt, 27 C, 3.3 V, from ``make model`` at d91dee5, see Hand model),
+and the frequency rows fail until it is re-centred on the extracted netlist
+(review R4-1). Its layout and everything else still open are listed in
 ``signoff/pending``.
 
 Primitives
@@ -1084,14 +1088,18 @@ the bias core's layout.
      - supply
      - ground and substrate
    * - en
-     - input
+     - input, CMOS levels of vdd
      - high runs the oscillator
    * - trim0 to trim3
-     - input
+     - input, CMOS levels of vdd
      - trim code, trim3 the MSB, active high
    * - clk
      - output
      - divided clock
+
+A high from 1.8 V logic needs a level shifter to vdd. A 1.8 V high on ``en``
+leaves the ring stopped, and 1.8 V highs on the trim pins leave their
+inverters conducting, which fails the current row at code 15.
 
 In normal operation the reference diode (the bank's 32 reference units) takes
 its current through the ``en`` switch and the ladder. The bank mirrors
